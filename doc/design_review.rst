@@ -92,6 +92,10 @@ means that the covering part stands in signoff/pending.
        +0.8 LSB of DNL at mid-scale.
      - Carry each bit's bottom-plate capacitance in the per-bit form, the
        sizing and the model.
-     - Not built yet; listed in signoff/pending. adc_dc at tt, with the
-       schematic's junction and wire loads, stays within 2 LSB of the
-       closed form, which does not bound DNL.
+     - Not built yet; listed in signoff/pending. The case holds: the nodal
+       charge solution in tests/test_bottom_plate.py gives a major carry of
+       1.95 LSB with 0.3 C_u a unit and 1.70 LSB with the schematic's
+       estimated wire and junction loads, against 1.0 without them. Both
+       stand as expected failures until the per-bit form and the sizing carry
+       the load. adc_dc stays within 2 LSB of the closed form at tt, which
+       does not bound DNL.

@@ -75,6 +75,7 @@ The runs are `signoff sim signoff/dalreso.toml adc_dc` at each corner,
 | Interface cell power (logic supply) | reported | 3.0 | 2.4 | 4.1 | adc_dc, schematic |
 | Measured C_T | | 1169.6 fF | 1260.4 fF | 1062.1 fF | adc_dc, schematic |
 | Full scale, differential | | +/-0.935 V | +/-0.947 V | +/-0.935 V | adc_dc, schematic |
+| Code shift between 2 MS/s and 250 kS/s, 4 inputs | 1 LSB | | | 0 | adc_speed, schematic |
 | Comparator offset sigma, 40 samples | 3 mV | 1.93 mV | | | comp_offset, schematic |
 | Comparator decision, 0.25 LSB | 10 ns | | 3.7 ns | | comp_speed, schematic |
 | Comparator noise (.noise estimate) | 0.5 mV rms | | | below 0.5 mV | comp_noise, schematic |
@@ -83,8 +84,8 @@ The runs are `signoff sim signoff/dalreso.toml adc_dc` at each corner,
 
 The adc_dc figure at tt was taken before the reservoirs were resized from a
 50 C_u to a 27 C_u top-plate parasitic; CI repeats it on the resized array.
-The code shift between speeds (adc_speed, fast_hot) and the SNDR of the
-32-point tone (adc_sine, tt) are judged by CI and printed in its log.
+The SNDR of the 32-point tone (adc_sine, tt) is judged by CI and printed in
+its log.
 
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending,
@@ -140,11 +141,11 @@ this machine for the runs named in section 2.
 |---|---|---|---|
 | comp_offset | deck, 40 mismatch samples at tt | comparator_offset | about 9 min in all (185 s on 3 cores) |
 | adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 10.5 min at tt, about 12 min at slow_cold and fast_hot |
-| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | more than 21 min at fast_hot |
-| adc_sine | deck with a post script, 17 us of transient | sine_typical | more than 35 min at tt |
+| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 25 min at fast_hot |
+| adc_sine | deck with a post script, 17 us of transient | sine_typical | more than 40 min at tt (a first run stopped at a 40 min limit, now 90) |
 | boot_stress, boot_settle, boot_leak, comp_speed, comp_noise | decks | blocks.toml rows | under 20 s each |
 
-CI therefore takes about 45 minutes on 8 cores, over the 30 minutes aimed at,
+CI therefore takes about an hour on 8 cores, over the 30 minutes aimed at,
 because adc_sine and adc_speed are single long transients.
 
 
