@@ -36,8 +36,8 @@ while n < 32
   meas tran d1 find v(dout1) at=$&at
   meas tran d0 find v(dout0) at=$&at
   let half = half / 2
-  if rdy > half
-    let codes[n] = (d9 > half)*512 + (d8 > half)*256 + (d7 > half)*128 + (d6 > half)*64 + (d5 > half)*32 + (d4 > half)*16 + (d3 > half)*8 + (d2 > half)*4 + (d1 > half)*2 + (d0 > half)
+  if rdy gt half
+    let codes[n] = (d9 gt half)*512 + (d8 gt half)*256 + (d7 gt half)*128 + (d6 gt half)*64 + (d5 gt half)*32 + (d4 gt half)*16 + (d3 gt half)*8 + (d2 gt half)*4 + (d1 gt half)*2 + (d0 gt half)
   end
   let n = n + 1
 end

@@ -18,7 +18,13 @@ schematic simulation at the corner named.
    1 as rising edges. Fix: every adc_bridge switches at half supply with no
    unknown band.
 
-1.2 Comparator kick-back on floating top plates (tt, whole converter)
+1.2 Comparisons read as redirections in adc_sine
+   A whole adc_sine run finished its transient and then wrote no record.
+   Cause: in an ngspice control block a '>' is taken as an output
+   redirection, so every 'if rdy > half' failed. Fix: the comparisons use
+   'gt'.
+
+1.3 Comparator kick-back on floating top plates (tt, whole converter)
    The converter missed the closed-form code by up to 15 LSB, and late
    decisions were wrong with 5 to 20 mV of input. Cause: once a bit is
    connected, its bottom plates float on their reservoir, so little of the
@@ -35,7 +41,7 @@ schematic simulation at the corner named.
    kick by about four times but its latch mismatch gave 4.7 mV offset sigma
    over 40 samples.
 
-1.3 Top-plate common-mode drift
+1.4 Top-plate common-mode drift
    Through a conversion the top-plate common mode moves by up to 0.27 V,
    because the charge that the comparator takes and returns lands on a
    network whose floating part grows with each connected bit. It is not
@@ -59,7 +65,7 @@ schematic simulation at the corner named.
 2.3 Reset and tail on one edge
    With the reset devices and the tail switched together, the reset devices'
    mismatched currents flowed into the discharging drains. Fix: the tail is
-   delayed by two inverters. Note that 1.2 later moved the reset release
+   delayed by two inverters. Note that 1.3 later moved the reset release
    after the tail, with 3 um reset devices on the drains so that the overlap
    current drops little across them.
 
@@ -117,6 +123,14 @@ schematic simulation at the corner named.
    engage about 4 ns after its clock falls at slow_cold and lift the top
    plates by 0.18 V, and the VCM switches (1 um for the 128-unit bit) have
    only 80 mV of overdrive at 1.08 V and -40 C, so the unconnected bottom
-   plates recover too slowly. Not fixed yet. The next attempt is a release
-   delay that holds near 1 ns over the corners and wider VCM switches,
-   checked against the reservoir leakage at fast_hot.
+   plates recover too slowly. Not fixed yet.
+
+   A second probe run at slow_cold with the VCM switches widened from
+   1.4 um to 3 um (scaled by the square root of the units, as before) cut the
+   bit-7 bottom plate's error at the next decision from 60 mV to 11 mV, but
+   it still recovered with a time constant of about 5.5 ns, because both
+   devices of the switch are near threshold at 1.08 V and -40 C with 0.5 V
+   on them. That width was not adopted: its leakage into the connected
+   reservoirs at fast_hot and its adc_dc figure were not run. A switch whose
+   gate is driven beyond the supply, like the sampling switch, is the next
+   candidate.

@@ -135,17 +135,18 @@ fast_hot (adc_dc, schematic).
 ## 5. Benches and CPU time
 
 Each bench runs ngspice on one thread. The CPU times below were measured on
-this machine for the runs named in section 2.
+this machine in a whole run of .ci/run on 8 cores, which took 43 minutes of
+wall time.
 
 | Bench | Kind | Rows | CPU time |
 |---|---|---|---|
 | comp_offset | deck, 40 mismatch samples at tt | comparator_offset | about 9 min in all (185 s on 3 cores) |
-| adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 10.5 min at tt, about 12 min at slow_cold and fast_hot |
-| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 25 min at fast_hot |
-| adc_sine | deck with a post script, 17 us of transient | sine_typical | more than 40 min at tt (a first run stopped at a 40 min limit, now 90) |
+| adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 739 s at tt, 821 s at slow_cold, 752 s at fast_hot |
+| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 1700 s at fast_hot |
+| adc_sine | deck with a post script, 17 us of transient | sine_typical | about 42 min at tt |
 | boot_stress, boot_settle, boot_leak, comp_speed, comp_noise | decks | blocks.toml rows | under 20 s each |
 
-CI therefore takes about an hour on 8 cores, over the 30 minutes aimed at,
+CI therefore takes about 45 minutes on 8 cores, over the 30 minutes aimed at,
 because adc_sine and adc_speed are single long transients.
 
 
