@@ -17,11 +17,13 @@ save v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2) v(d
 tran 0.5n 16.95u
 
 * ---- readout, half a clock into each data-ready cycle
-* A code stays at -1 where a measure fails, so the record is refused.
+* The first conversion, from 406.25 ns, raises no DRDY, so the record
+* starts with the second. A code stays at -1 where a measure fails or DRDY
+* is low, so the record is refused.
 let codes = vector(32) * 0 - 1
 let n = 0
 while n < 32
-  let at = 906.25e-9 + n * 500e-9 + 15.625e-9
+  let at = 1406.25e-9 + n * 500e-9 + 15.625e-9
   unlet rdy d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 half
   meas tran half find v(vdda) at=$&at
   meas tran rdy find v(drdy) at=$&at
