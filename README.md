@@ -63,30 +63,28 @@ wire loads, kit standard cells at transistor level and sar_ctrl in Icarus
 through d_cosim). None is from an extracted layout or from the model, which
 are not built yet. The run that made each figure is named beside it.
 
-The runs are `signoff sim signoff/dalreso.toml adc_dc` at each corner,
-`signoff sim signoff/dalreso.toml comp_offset --samples 40` at tt and
-`signoff run signoff/blocks.toml`, on the sources of this version.
+The converter rows come from one whole run of .ci/run, that is
+`signoff run signoff/dalreso.toml` and `signoff run signoff/blocks.toml`, on
+the sources of this version.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|---|
+| SNDR, 32-point coherent tone at 937.5 kHz, -0.49 dBFS | 56 dB | 60.06 dB | | | adc_sine, schematic |
 | Code error against the closed form, 8 DC inputs | 3 LSB | 2 | 8 (unmet) | 2 | adc_dc, schematic |
 | Valid conversions of 8 | 8 | 8 | 8 | 8 | adc_dc, schematic |
-| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | 70 uW | 13.2 | 9.7 | 18.4 | adc_dc, schematic |
-| Interface cell power (logic supply) | reported | 3.0 | 2.4 | 4.1 | adc_dc, schematic |
+| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | 70 uW | 13.2 uW | 9.7 uW | 18.4 uW | adc_dc, schematic |
+| Interface cell power (logic supply) | reported | 3.0 uW | 2.4 uW | 4.1 uW | adc_dc, schematic |
+| Code shift between 2 MS/s and 250 kS/s, 4 inputs | 1 LSB | | | 0 | adc_speed, schematic |
 | Measured C_T | | 1169.6 fF | 1260.4 fF | 1062.1 fF | adc_dc, schematic |
 | Full scale, differential | | +/-0.935 V | +/-0.947 V | +/-0.935 V | adc_dc, schematic |
-| Code shift between 2 MS/s and 250 kS/s, 4 inputs | 1 LSB | | | 0 | adc_speed, schematic |
 | Comparator offset sigma, 40 samples | 3 mV | 1.93 mV | | | comp_offset, schematic |
-| Comparator decision, 0.25 LSB | 10 ns | | 3.7 ns | | comp_speed, schematic |
-| Comparator noise (.noise estimate) | 0.5 mV rms | | | below 0.5 mV | comp_noise, schematic |
+| Comparator decision, 0.25 LSB | 10 ns | | 3.88 ns | | comp_speed, schematic |
+| Comparator noise (.noise estimate) | 0.5 mV rms | | | 0.185 mV rms | comp_noise, schematic |
 | Bootstrap worst terminal pair | 1.32 V | | | 1.362 V (unmet) | boot_stress, schematic |
-| Bootstrap hold leakage | 0.12 nA | | | below 0.12 nA | boot_leak, schematic |
+| Bootstrap hold leakage | 0.12 nA | | | 0.076 nA | boot_leak, schematic |
+| Bootstrap tracking error after a full-scale step | 0.175 mV | | 0.0001 mV | | boot_settle, schematic |
 
-The adc_dc figure at tt was taken before the reservoirs were resized from a
-50 C_u to a 27 C_u top-plate parasitic; CI repeats it on the resized array.
-The SNDR of the 32-point tone (adc_sine, tt) is judged by CI and printed in
-its log.
-
+The tone record has no code at 0 or 1023.
 
 Rows not met yet, and parts not built yet, are listed in signoff/pending,
 which CI prints.
@@ -135,18 +133,18 @@ fast_hot (adc_dc, schematic).
 ## 5. Benches and CPU time
 
 Each bench runs ngspice on one thread. The CPU times below were measured on
-this machine in a whole run of .ci/run on 8 cores, which took 43 minutes of
-wall time.
+this machine in the whole run of .ci/run named in section 2, on 8 cores,
+which took 38 minutes of wall time.
 
 | Bench | Kind | Rows | CPU time |
 |---|---|---|---|
-| comp_offset | deck, 40 mismatch samples at tt | comparator_offset | about 9 min in all (185 s on 3 cores) |
-| adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 739 s at tt, 821 s at slow_cold, 752 s at fast_hot |
-| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 1700 s at fast_hot |
-| adc_sine | deck with a post script, 17 us of transient | sine_typical | about 42 min at tt |
+| comp_offset | deck, 40 mismatch samples at tt | comparator_offset | about 9 min in all (185 s of wall time on 3 cores, not timed in CI) |
+| adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 605 s at tt, 660 s at slow_cold, 616 s at fast_hot |
+| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 1354 s at fast_hot |
+| adc_sine | deck with a post script, 17 us of transient | sine_typical | about 35 min at tt (read from the process table; the deck prints no CPU time) |
 | boot_stress, boot_settle, boot_leak, comp_speed, comp_noise | decks | blocks.toml rows | under 20 s each |
 
-CI therefore takes about 45 minutes on 8 cores, over the 30 minutes aimed at,
+CI therefore takes about 40 minutes on 8 cores, over the 30 minutes aimed at,
 because adc_sine and adc_speed are single long transients.
 
 
