@@ -6,7 +6,11 @@ Design failures
 ===============
 
 Each note gives what was seen, its cause and the fix. Figures come from
-schematic simulation at the corner named.
+schematic simulation at the corner named. Figures called a probe run come
+from a development deck of the whole converter, kept outside the project, that
+converts one +0.8 V DC input and saves the top plates and the bottom plates
+and reservoirs of bits 8 and 7; the other figures come from the benches
+named.
 
 1. Converter and logic
 ----------------------
@@ -25,8 +29,8 @@ schematic simulation at the corner named.
    'gt'.
 
 1.3 Comparator kick-back on floating top plates (tt, whole converter)
-   The converter missed the closed-form code by up to 15 LSB, and late
-   decisions were wrong with 5 to 20 mV of input. Cause: once a bit is
+   The converter missed the closed-form code by up to 15 LSB (adc_dc), and
+   in probe runs late decisions were wrong with 5 to 20 mV of input. Cause: once a bit is
    connected, its bottom plates float on their reservoir, so little of the
    top-plate capacitance is held to a fixed node. When the comparator tail
    turned on, the input pair's channel charge pulled the top-plate common
@@ -34,8 +38,8 @@ schematic simulation at the corner named.
    sides turned 10% of that into a differential transient of up to 18 mV
    just as the latch started to integrate. Fix: the comparator's reset
    devices now let go about 1 ns after the tail turns on, so the kick
-   settles while the latch is still held (the end residue of a +0.8 V
-   conversion fell from 14.7 mV to 0.08 mV), and the NMOS crossbar pairs
+   settles while the latch is still held (the end residue of the +0.8 V
+   probe conversion fell from 14.7 mV to 0.08 mV), and the NMOS crossbar pairs
    were widened from 0.6 to 1.8 um (for the MSB) to match the PMOS pairs'
    resistance. A PMOS input pair, tried for its smaller gate area, cut the
    kick by about four times but its latch mismatch gave 4.7 mV offset sigma

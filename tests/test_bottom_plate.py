@@ -44,6 +44,8 @@ def test_major_carry_with_a_third_of_a_unit_of_bottom_load():
 
 @pytest.mark.xfail(strict=True, reason="the sizing leaves out the bottom-plate load (listed in signoff/pending)")
 def test_major_carry_with_the_schematic_wire_and_junction_load():
-    # wire estimates of sar_core plus the slices' junctions, MSB first
+    # estimated wire loads of sar_core plus the slices' junctions, MSB first;
+    # held to 0.5 LSB, tighter than the 0.7 LSB DNL limit, to leave room for
+    # capacitor mismatch
     bottom = [15e-15, 9e-15, 6.5e-15, 5e-15, 4.3e-15, 3.9e-15, 3.7e-15, 3.6e-15, 3.5e-15]
     assert mid_scale_step(bottom) == pytest.approx(1.0, abs=0.5)
