@@ -4,14 +4,21 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-# Array sizing: gain of every bit and the top-plate parasitic in units,
-# from the measured typical C_T of 1169.6 fF (make tone prints it).
+# Array sizing: gain of every bit, then the drawn array as the block runs of
+# adc_dc measure it at tt on its extraction: the weight of one unit (C_8/256,
+# TopMetal1 coupling included) in fF, the top-plate parasitic beside the 512
+# units of a side in those units, and each bit's bottom-plate load in fF,
+# MSB first. The loads were measured before the crossbar PMOS were drawn at
+# 0.26 um; they now measure 0.1 to 0.6 fF more, which moves no bit's step
+# by more than 0.006 LSB in the per-bit form, so the array was not resized.
 GAIN      = 0.985
-PARASITIC = 27
+UNIT      = 2.3236
+PARASITIC = 89.0
+LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 
 RTL_SIM = build/rtl/sar_ctrl
 
-.PHONY: all rtl array tone test typical signoff pending clean
+.PHONY: all rtl array layout layout-png test typical signoff pending clean
 
 all: rtl test
 
@@ -23,13 +30,23 @@ $(RTL_SIM): rtl/sar_ctrl.sv
 	iverilog -g2012 -o $@ $<
 
 # ---- generated parts
-# Reservoir sizes into the array schematic, then the test tone from the
-# typical top plate.
+# Reservoir sizes into the array schematic
 array:
-	$(PYTHON) -m dalreso.closed_form --gain $(GAIN) --parasitic $(PARASITIC) --write spice/cap_array.spice
+	$(PYTHON) -m dalreso.array --gain $(GAIN) --unit $(UNIT) --parasitic $(PARASITIC) \
+	  --loads $(LOADS) --write spice/cap_array.spice
 
-tone:
-	$(PYTHON) -m dalreso.tone
+# The drawn array, from the tables that make array writes
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout:
+	mkdir -p build/cap_array
+	rm -f build/cap_array/cap_array.gds
+	$(MAGIC) layout/cap_array.tcl < /dev/null > build/cap_array/draw.log 2>&1
+	test -s build/cap_array/cap_array.gds
+
+layout-png: layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cap_array_png.py \
+	  -rd gds=build/cap_array/cap_array.gds -rd png=doc/cap_array.png
 
 # ---- tests
 test:
@@ -40,11 +57,30 @@ typical: rtl
 	$(SIGNOFF) sim signoff/dalreso.toml adc_dc --corner tt
 
 # ---- sign-off of every configuration
-signoff: rtl
-	@for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue ;; esac; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+# The configurations run side by side, each into a log of its own, which is
+# printed once all have ended. Each converter bench runs several ngspice
+# processes of its own, so dalreso takes three runs at a time and the short
+# block runs two, which keeps the 8 cores near full without starving the
+# converter segments.
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+JOBS_dalreso   = 3
+JOBS_blocks    = 2
+JOBS_cap_array = 1
+
+signoff: rtl layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  case $$name in dalreso) jobs=$(JOBS_dalreso);; blocks) jobs=$(JOBS_blocks);; *) jobs=$(JOBS_cap_array);; esac; \
+	  ( start=$$(date +%s); $(SIGNOFF) run $$config -j $$jobs > build/logs/$$name.log 2>&1; code=$$?; \
+	    echo "$$name: exit $$code after $$(( $$(date +%s) - start )) s" >> build/logs/$$name.log; \
+	    exit $$code ) & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "==== $$config"; cat build/logs/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 pending:
 	@cat signoff/pending

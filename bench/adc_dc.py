@@ -2,7 +2,6 @@
 # ----------------------------------------------------------------------------
 # adc_dc.py  --  DC codes of the whole converter against the closed form
 # ----------------------------------------------------------------------------
-import os
 import pathlib
 import sys
 
@@ -11,32 +10,28 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from dalreso import closed_form, converter, ngspice  # noqa: E402
 
 GAIN = 0.985
-FRACTIONS = [-0.85, -0.62, -0.38, -0.13, 0.11, 0.36, 0.61, 0.85]
+
+DECIDING = range(6, 16)
+PLATES = (["botp%d" % k for k in converter.BITS] + ["botn%d" % k for k in converter.BITS]
+          + ["resa%d" % k for k in converter.BITS] + ["resb%d" % k for k in converter.BITS])
 
 
-def main():
-    header = os.environ["SIGNOFF_HEADER"]
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    vref = float(os.environ["SIGNOFF_VREF"])
-    vcm = float(os.environ["SIGNOFF_VCM"])
+# The eight inputs run in three segments side by side, each from power-up
+# with one discarded conversion; the last is the -0.85 and +0.85 pair.
+SEGMENTS = [range(0, 3), range(3, 6), range(6, 8)]
 
-    # ---- capacitances of this corner
-    sizes, cpu = converter.measure_capacitances(header, netlist, folder)
-    full_scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], GAIN, vref)
-    inputs, expected = converter.dc_inputs(sizes, FRACTIONS, vref)
 
-    # ---- one discarded conversion at zero, then the counted ones
+def segment_deck(header, netlist, vcm, inputs):
+    """Deck of one segment and the names of its measures."""
     conversions, end = converter.conversion_starts([False] * (len(inputs) + 1))
-    stop = end + 40e-9
     counted_from = conversions[1][0]
     sample_end = conversions[-1][0] + converter.SAMPLE_CYCLES * converter.CLOCK_S - 1e-9
 
     saves = converter.readout_saves() + ["v(vdda)", "v(vddd)", "v(vrp_pin)", "v(vcm_pin)",
                                          "i(vdda)", "i(vddd)", "i(vrefp)", "i(vcommon)"]
-    saves += ["v(xadc.xcore.resa%d) v(xadc.xcore.resb%d)" % (k, k) for k in converter.BITS]
-    control = ["tran 0.5n %.6g" % stop,
+    saves += ["v(xadc.xcore.%s)" % node for node in PLATES]
+    saves += ["v(xadc.xcore.topp)", "v(xadc.xcore.topn)"]
+    control = [converter.tran_line(end + 40e-9),
                "let p_analog = -(v(vdda)*i(vdda) + v(vrp_pin)*i(vrefp) + v(vcm_pin)*i(vcommon))",
                "let p_interface = -v(vddd)*i(vddd)",
                "meas tran analog_w avg p_analog from=%.6g to=%.6g" % (counted_from, end),
@@ -44,16 +39,64 @@ def main():
     for k in converter.BITS:
         control.append("let across%d = v(xadc.xcore.resa%d) - v(xadc.xcore.resb%d)" % (k, k, k))
         control.append("meas tran reservoir%d find across%d at=%.6g" % (k, k, sample_end))
+
+    # ---- plates against the rails, and the top-plate common mode as the
+    # comparator fires
+    for node in PLATES:
+        control.append("meas tran high_%s max v(xadc.xcore.%s) from=%.6g to=%.6g"
+                       % (node, node, counted_from, end))
+        control.append("meas tran low_%s min v(xadc.xcore.%s) from=%.6g to=%.6g"
+                       % (node, node, counted_from, end))
+    control.append("let top_cm = (v(xadc.xcore.topp) + v(xadc.xcore.topn)) / 2")
+    firings = []
+    for n, (start, _) in enumerate(conversions[1:], 1):
+        for cycle in DECIDING:
+            firings.append("cm_%d_%d" % (n, cycle))
+            at = start + (cycle + 0.5) * converter.CLOCK_S - 0.3e-9
+            control.append("meas tran %s find top_cm at=%.6g" % (firings[-1], at))
     labels = []
     for n, (start, length) in enumerate(conversions[1:], 1):
         labels.append("c%d" % n)
         control += converter.readout_lines(labels[-1], start + length + converter.CLOCK_S / 2)
-    deck = converter.transient_deck(header, netlist, [0.0] + inputs, conversions, vcm, "0",
-                                    saves, control)
-    result, cpu_tran = ngspice.run(deck, folder, "transient")
+
+    sources = converter.step_sources([0.0] + inputs, conversions, vcm)
+    deck = converter.transient_deck(header, netlist, sources, "0", saves, control)
+    return deck, labels, firings
+
+
+def main():
+    run = converter.corner()
+    header, netlist, folder = run.header, run.netlist, run.folder
+    vdd, vref, vcm = run.vdd, run.vref, run.vcm
+
+    # ---- capacitances of this corner
+    sizes, cpu = converter.measure_capacitances(header, netlist, folder)
+    full_scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], GAIN, vref)
+    inputs, expected = converter.dc_inputs(sizes, converter.DC_FRACTIONS, vref)
+
+    # ---- segments side by side
+    jobs, names = [], []
+    for n, picks in enumerate(SEGMENTS, 1):
+        deck, labels, firings = segment_deck(header, netlist, vcm, [inputs[i] for i in picks])
+        jobs.append((deck, folder / ("segment%d" % n), "transient"))
+        names.append((labels, firings))
+    results, cpu_tran, reruns = converter.run_segments(jobs)
+
+    codes, common, high, low, analog, interface = [], [], [], [], [], []
+    for n, (result, (labels, firings)) in enumerate(zip(results, names), 1):
+        source = "segment %d" % n
+        codes += converter.read_codes(result, labels, vdd, source)
+        common += ngspice.require(result, firings, source)
+        high += ngspice.require(result, ["high_" + node for node in PLATES], source)
+        low += ngspice.require(result, ["low_" + node for node in PLATES], source)
+        power = ngspice.require(result, ["analog_w", "interface_w"], source)
+        analog.append(power[0])
+        interface.append(power[1])
+    # reservoirs at the end of the sampling phase after the -0.85 conversion
+    refilled = ngspice.require(results[-1], ["reservoir%d" % k for k in converter.BITS],
+                               "segment %d" % len(SEGMENTS))
 
     # ---- figures
-    codes = converter.read_codes(result, labels, vdd, "transient")
     valid = [(c, e) for c, e in zip(codes, expected) if c is not None]
     for n, (code, wanted) in enumerate(zip(codes, expected), 1):
         print("code_%d = %s" % (n, "invalid" if code is None else code))
@@ -61,23 +104,33 @@ def main():
     if not valid:
         print("adc_dc: no valid conversion", file=sys.stderr)
         return 1
-    analog, interface = ngspice.require(result, ["analog_w", "interface_w"], "transient")
     print("code_error_lsb = %d" % converter.code_error(*zip(*valid)))
     print("valid_conversions = %d" % len(valid))
-    print("analog_power_uw = %.3f" % (analog * 1e6))
-    print("interface_power_uw = %.3f" % (interface * 1e6))
+    print("analog_power_uw = %.3f" % (sum(analog) / len(analog) * 1e6))
+    print("interface_power_uw = %.3f" % (sum(interface) / len(interface) * 1e6))
     print("c_total_ff = %.2f" % (sizes["c_total"] * 1e15))
     print("c_unit_ff = %.4f" % (sizes["c_unit"] * 1e15))
     print("full_scale_v = %.4f" % full_scale)
-    for k in converter.BITS:
-        print("reservoir%d_v = %.5f" % (k, result["reservoir%d" % k]))
+    for k, level in zip(converter.BITS, refilled):
+        print("reservoir%d_v = %.5f" % (k, level))
+    # a reservoir short of the reference shrinks its bit's step in proportion
+    residue = max((1 - level / vref) * 2 ** k for k, level in zip(converter.BITS, refilled))
+    print("recharge_residue_lsb = %.4f" % max(residue, 0.0))
+    for k, dac, reservoir, load in zip(converter.BITS, sizes["caps"], sizes["reservoirs"],
+                                       sizes["loads"]):
+        print("c_dac%d_ff = %.3f" % (k, dac * 1e15))
+        print("c_reservoir%d_ff = %.1f" % (k, reservoir * 1e15))
+        print("c_bottom%d_ff = %.2f" % (k, load * 1e15))
+    print("form_gap_lsb = %d" % converter.form_gap(sizes, inputs, expected, vref))
+    print("top_cm_min_v = %.4f" % min(common))
+    print("top_cm_max_v = %.4f" % max(common))
+    print("plate_high_v = %.4f" % max(high))
+    print("plate_low_v = %.4f" % min(low))
+    print("rail_excursion_v = %.4f" % max(max(high) - vdd, -min(low), 0.0))
+    print("reruns = %d" % reruns)
     print("cpu_s = %.0f" % (cpu + cpu_tran))
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (ngspice.SimulationError, KeyError, ValueError) as error:
-        print("adc_dc: %s" % error, file=sys.stderr)
-        sys.exit(1)
+    sys.exit(converter.bench_exit(main, "adc_dc"))

@@ -5,16 +5,20 @@ boot_leak -- off leakage and capacitance of the bootstrap switch at its top plat
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
-vdda vdda 0 {vdd}
-vdig vdig 0 {vdd}
+* The supplies ramp up with sample low, and uic starts every node at zero,
+* so the floating latch of each switch comes up from power-up and never from
+* ngspice's fallback of the operating point.
+vdda vdda 0 pwl(0 0 10n 0 30n {vdd})
+vdig vdig 0 pwl(0 0 10n 0 30n {vdd})
 vcm_pin vcm_source 0 {vcm}
 rcm vcm_source vcm 1k
 cwire_vcm vcm 0 50f    $ estimated wiring of the VCM net
 
 * ---------------------------------------------------------------- sample phase
-* One sampling window sets every switch into hold, which then lasts for the run.
-* Each switch has a driver of its own, as in the core.
-vclock clock 0 pulse(0 {vdd} 0 200p 200p 99.8n 10u)
+* After 300 ns of idle hold, as under reset, one sampling window sets every
+* switch into hold, which then lasts for the run. Each switch has a driver of
+* its own, as in the core.
+vclock clock 0 pulse(0 {vdd} 300n 200p 200p 99.8n 10u)
 
 * ---------------------------------------------------------------- held top plates
 * Each top plate is held by a source at 0.05 V, 0.5 V or 0.95 V, against an
@@ -80,9 +84,9 @@ vin_cap in_cap_source 0 0.5
 rin_cap in_cap_source in_cap 1k
 xdriver_cap sample_cap clock vdig 0 sg13g2_buf_2
 xswitch_cap in_cap out_cap sample_cap vcm vdda 0 bootstrap_switch
-vout_cap out_cap 0 pwl(0 0.5 700n 0.5 710n 0.52)
+vout_cap out_cap 0 pwl(0 0.5 900n 0.5 910n 0.52)
 
-.tran 100p 800n
+.tran 100p 1000n uic
 .save i(vout05_05) i(vout05_50) i(vout05_95) i(vout50_05) i(vout50_50) i(vout50_95) i(vout95_05) i(vout95_50) i(vout95_95) i(vout_cap)
 
 .control
@@ -93,38 +97,38 @@ run
 let bad = 1e30
 let leak = vector(9)
 let current = bad
-meas tran current avg i(vout05_05) from=500n to=690n
+meas tran current avg i(vout05_05) from=700n to=890n
 let leak[0] = abs(current)
 let current = bad
-meas tran current avg i(vout05_50) from=500n to=690n
+meas tran current avg i(vout05_50) from=700n to=890n
 let leak[1] = abs(current)
 let current = bad
-meas tran current avg i(vout05_95) from=500n to=690n
+meas tran current avg i(vout05_95) from=700n to=890n
 let leak[2] = abs(current)
 let current = bad
-meas tran current avg i(vout50_05) from=500n to=690n
+meas tran current avg i(vout50_05) from=700n to=890n
 let leak[3] = abs(current)
 let current = bad
-meas tran current avg i(vout50_50) from=500n to=690n
+meas tran current avg i(vout50_50) from=700n to=890n
 let leak[4] = abs(current)
 let current = bad
-meas tran current avg i(vout50_95) from=500n to=690n
+meas tran current avg i(vout50_95) from=700n to=890n
 let leak[5] = abs(current)
 let current = bad
-meas tran current avg i(vout95_05) from=500n to=690n
+meas tran current avg i(vout95_05) from=700n to=890n
 let leak[6] = abs(current)
 let current = bad
-meas tran current avg i(vout95_50) from=500n to=690n
+meas tran current avg i(vout95_50) from=700n to=890n
 let leak[7] = abs(current)
 let current = bad
-meas tran current avg i(vout95_95) from=500n to=690n
+meas tran current avg i(vout95_95) from=700n to=890n
 let leak[8] = abs(current)
 
 * ---- current during the 20 mV ramp
 let ramp = bad
-meas tran ramp avg i(vout_cap) from=702n to=708n
+meas tran ramp avg i(vout_cap) from=902n to=908n
 let base = bad
-meas tran base avg i(vout_cap) from=600n to=690n
+meas tran base avg i(vout_cap) from=800n to=890n
 
 let worst = vecmax(leak)
 if worst < 1e29 & abs(ramp) < 1e29 & abs(base) < 1e29

@@ -5,8 +5,11 @@ boot_settle -- full-scale steps through both bootstrap switches
 * ============================================================================
 
 * ---------------------------------------------------------------- supplies
-vdda vdda 0 {vdd}
-vdig vdig 0 {vdd}
+* The supplies ramp up with sample low, and uic starts every node at zero,
+* so the floating latch of each switch comes up from power-up and never from
+* ngspice's fallback of the operating point.
+vdda vdda 0 pwl(0 0 10n 0 30n {vdd})
+vdig vdig 0 pwl(0 0 10n 0 30n {vdd})
 vcm_pin vcm_source 0 {vcm}
 rcm vcm_source vcm 1k
 cwire_vcm vcm 0 50f    $ estimated wiring of the VCM net
@@ -21,7 +24,7 @@ cwire_inp inp 0 20f    $ estimated wiring from the pin
 cwire_inn inn 0 20f    $ estimated wiring from the pin
 
 * ---------------------------------------------------------------- sample phase
-vclock clock 0 pulse(0 {vdd} 0 200p 200p 187.3n 500n)
+vclock clock 0 pulse(0 {vdd} 50n 200p 200p 187.3n 500n)
 xdriver sample clock vdig 0 sg13g2_buf_2
 cwire_sample sample 0 20f  $ estimated wiring from the logic
 
@@ -35,7 +38,7 @@ ccomp_n outn 0 50f     $ comparator input
 cwire_p outp 0 15f     $ estimated wiring of the top plate
 cwire_n outn 0 15f     $ estimated wiring of the top plate
 
-.tran 50p 1210n
+.tran 50p 1260n uic
 .save v(sample) v(outp) v(outn) i(vdda) v(vdda)
 
 .control
@@ -78,7 +81,7 @@ meas tran hn3 find v(outn) at=$&after3
 
 * ---- supply current of both switches over two periods
 let current = bad
-meas tran current avg i(vdda) from=200n to=1200n
+meas tran current avg i(vdda) from=250n to=1250n
 
 let measured = abs(supply)+abs(fall2)+abs(fall3)+abs(p2)+abs(n2)+abs(p3)+abs(n3)
 let measured = measured+abs(hp2)+abs(hn2)+abs(hp3)+abs(hn3)+abs(current)

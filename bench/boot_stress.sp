@@ -6,7 +6,8 @@ boot_stress -- terminal voltages of every bootstrap switch device at full-scale 
 
 * ---------------------------------------------------------------- supplies
 * The supplies ramp up with sample low, so the run covers power-up, idle and
-* the first sample after idle.
+* the first sample after idle. uic starts every node at zero, the power-up
+* state, so ngspice never falls back to a transient operating point.
 vdda     vdda        0  pwl(0 0 10n 0 30n {vdd})
 vdig     vdig        0  pwl(0 0 10n 0 30n {vdd})
 vground  vssa        0  0
@@ -33,7 +34,7 @@ ccomp    out 0 50f                              $ comparator input
 cwire    out 0 15f                              $ estimated wiring of the top plate
 
 .option method=gear reltol=1e-4
-.tran 20p 1600n
+.tran 20p 1600n uic
 .save v(in) v(out) v(sample) v(vcm) v(vdda) v(vssa)
 .save v(xdut.hold) v(xdut.hold_late) v(xdut.kick) v(xdut.kick_mid) v(xdut.start_mid)
 .save v(xdut.boost_top) v(xdut.boost_bottom) v(xdut.gate) v(xdut.latch) v(xdut.middle)

@@ -35,6 +35,16 @@ rhb    hold  hb    {rhold}
 lha    ha    xdut.da  {lhold}
 lhb    hb    xdut.db  {lhold}
 
+* With the clock held high for .noise, the done latch has two states.
+* The same DC-only path holds it clear, so that the tail conducts.
+vclear clear 0     0
+rclear clear hc    {rhold}
+lclear hc    xdut.done  {lhold}
+
+* The tail node floats on leakage while the comparator is reset, and the
+* operating point finds it only from a start above the input.
+.nodeset v(xdut.tail)=0.6
+
 .csparam vsupply = {vdd}
 .option method=gear reltol=1e-4
 .save v(clk) v(xdut.xa) v(xdut.xb) v(xdut.da) i(vinp)

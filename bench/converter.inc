@@ -65,4 +65,10 @@ abridge_out [d_track d_precharge d_comp_clk
 abridge_dout [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy]
 +            [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy]  to_cells
 
-.option method=gear reltol=1e-4
+* ngspice cuts trtol to 1 where XSPICE devices are present. xtrtol sets it
+* to 3, which runs about 1.6 times faster and gives the same eight adc_dc
+* codes at tt as trtol 1. The usual 7 and then 4 stopped segments at
+* slow_cold and fast_hot with too small a timestep, and a looser reltol
+* (5e-4 or 1e-3) stopped some transients with no reason given. A segment
+* that stops all the same runs again at trtol 1 (dalreso/converter.py).
+.option method=gear reltol=1e-4 xtrtol=3

@@ -2,9 +2,13 @@
 # converter.py  --  decks and figures of the whole-converter benches
 # ----------------------------------------------------------------------------
 import math
+import os
 import pathlib
+import re
+import sys
+import types
 
-from . import closed_form, ngspice
+from . import closed_form, ngspice, spectrum
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONVERTER = ROOT / "bench" / "converter.inc"
@@ -16,6 +20,19 @@ SAMPLE_CYCLES = 6
 EDGE_S = 200e-12
 BITS = range(8, -1, -1)
 
+# Inputs of adc_dc as shares of the full scale. The last two are the far ends
+# of the scale, so the last sampling phase refills the reservoirs after the
+# conversion that drew most from them.
+DC_FRACTIONS = [-0.62, -0.38, -0.13, 0.11, 0.36, 0.61, -0.85, 0.85]
+
+
+def corner():
+    """The files and corner that signoff hands a command bench."""
+    return types.SimpleNamespace(
+        header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
+        folder=pathlib.Path(os.environ["SIGNOFF_DIR"]), vdd=float(os.environ["SIGNOFF_VDD"]),
+        vref=float(os.environ["SIGNOFF_VREF"]), vcm=float(os.environ["SIGNOFF_VCM"]))
+
 
 def conversion_s(slow):
     return CYCLES * CLOCK_S * (8 if slow else 1)
@@ -26,38 +43,46 @@ def conversion_s(slow):
 # ============================================================================
 
 def array_deck(header, netlist, frequency=1e6):
-    """cap_array alone: each DAC and reservoir capacitor from an .ac run."""
+    """cap_array alone: each DAC and reservoir capacitor from two .ac runs.
+
+    The top plates move differentially, so each bottom plate's current gives
+    its coupling to its own top plate less that to the other: the weight of
+    the bit in the differential step.  The reservoirs are driven in a second
+    run, on their own.
+    """
+    omega = 2 * math.pi * frequency
     nodes = (["botp%d" % k for k in BITS] + ["botn%d" % k for k in BITS]
              + ["resa%d" % k for k in BITS] + ["resb%d" % k for k in BITS])
     lines = ["* cap_array capacitances", ".include %s" % header, ".include %s" % netlist,
-             "xarray topp topn %s vcm cap_array" % " ".join(nodes),
-             "vtopp topp 0 dc 0 ac 1", "vtopn topn 0 dc 0 ac 1", "vvcm vcm 0 dc 0"]
+             "xarray topp topn %s vcm 0 cap_array" % " ".join(nodes),
+             "vtopp topp 0 dc 0 ac 0.5", "vtopn topn 0 dc 0 ac 0.5 180", "vvcm vcm 0 dc 0"]
     for k in BITS:
         lines += ["vbotp%d botp%d 0 dc 0" % (k, k), "vbotn%d botn%d 0 dc 0" % (k, k),
-                  "vresa%d resa%d 0 dc 0 ac 1" % (k, k), "vresb%d resb%d 0 dc 0" % (k, k)]
+                  "vresa%d resa%d 0 dc 0 ac 0" % (k, k), "vresb%d resb%d 0 dc 0" % (k, k)]
     lines += [".control", "ac lin 1 %g %g" % (frequency, frequency)]
-    omega = 2 * math.pi * frequency
     for k in BITS:
-        for name in ("botp%d" % k, "botn%d" % k, "resb%d" % k):
-            lines.append("let c_%s = abs(imag(i(v%s))) / %g" % (name, name, omega))
+        for name in ("botp%d" % k, "botn%d" % k):
+            lines.append("let c_%s = abs(imag(i(v%s))) / %g / 0.5" % (name, name, omega))
             lines.append("print c_%s" % name)
-    lines += ["let c_dummy = abs(imag(i(vvcm))) / %g / 2" % omega, "print c_dummy",
-              ".endc", ".end"]
+    lines += ["alter @vtopp[acmag] = 0", "alter @vtopn[acmag] = 0"]
+    lines += ["alter @vresa%d[acmag] = 1" % k for k in BITS]
+    lines += ["ac lin 1 %g %g" % (frequency, frequency)]
+    for k in BITS:
+        lines.append("let c_resb%d = abs(imag(i(vresb%d))) / %g" % (k, k, omega))
+        lines.append("print c_resb%d" % k)
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def top_plate_deck(header, netlist, frequency=1e6):
-    """The assembled top plate in its state at the end of sampling.
+def assembled_deck(header, netlist, title, levels, probes, measures):
+    """The whole macro with every control held by a source, for an .ac run.
 
-    Switches in hold, precharge off, bottom plates at VCM, comparator in
-    reset, inputs at the common mode.  A differential test voltage on the top
-    plates gives the capacitance that the closed form calls C_T.
+    levels: control name -> DC level, 0 where not given; probes: source
+    lines on inner nodes; measures: control lines after the run.
     """
-    omega = 2 * math.pi * frequency
     controls = ["ctl_track", "ctl_precharge", "ctl_comp_clk"]
     controls += ["ctl_up%d" % k for k in BITS] + ["ctl_dn%d" % k for k in BITS]
-    lines = ["* top-plate capacitance at the end of sampling",
-             ".include %s" % header, ".include %s" % netlist] + upper_levels() + [
+    lines = ["* " + title, ".include %s" % header, ".include %s" % netlist] + upper_levels() + [
              "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
              "vrefp vrp_pin 0 {vref}", "vrefn vrn_pin 0 0", "vcommon vcm_pin 0 {vcm}",
              "rrefp vrp_pin vrp 1k", "rrefn vrn_pin vrn 1k", "rcommon vcm_pin vcm 1k",
@@ -65,38 +90,95 @@ def top_plate_deck(header, netlist, frequency=1e6):
              "rinp inp_pin inp 1k", "rinn inn_pin inn 1k", "vclock clk 0 0",
              "xadc inp inn vrp vrn vcm clk clk_logic comp_logic %s vdda 0 vddd 0 sar_adc"
              % " ".join(controls)]
-    lines += ["v%s %s 0 0" % (c, c) for c in controls]
-    lines += ["vtopp xadc.xcore.topp 0 dc {vcm} ac 0.5",
-              "vtopn xadc.xcore.topn 0 dc {vcm} ac 0.5 180",
-              ".control", "ac lin 1 %g %g" % (frequency, frequency),
-              "let c_top_p = abs(imag(i(vtopp))) / %g / 0.5" % omega,
-              "let c_top_n = abs(imag(i(vtopn))) / %g / 0.5" % omega,
-              "print c_top_p c_top_n", ".endc", ".end"]
+    lines += ["v%s %s 0 %s" % (c, c, levels.get(c, "0")) for c in controls]
+    # Floating inner nodes (boost and latch nodes, held reservoirs) have no
+    # DC path, and at slow_cold ngspice found no operating point without
+    # one. 1 Tohm from every node is below a femtofarad's 0.16 Gohm at 1 MHz
+    # by four decades.
+    lines += [".option rshunt=1e12"]
+    lines += probes + [".control"] + measures + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def top_plate_deck(header, netlist, frequency=1e6):
+    """The assembled top plate in its state at the end of sampling.
+
+    Switches in hold, bottom plates held at VCM, comparator in reset, inputs
+    at the common mode.  A differential test voltage on the top plates gives the
+    capacitance that the closed form calls C_T.  Precharge stays on, as in
+    sampling, so that no reservoir floats in the operating point: floating,
+    they left ngspice with no operating point at slow_cold.
+    """
+    omega = 2 * math.pi * frequency
+    probes = ["vtopp xadc.xcore.topp 0 dc {vcm} ac 0.5",
+              "vtopn xadc.xcore.topn 0 dc {vcm} ac 0.5 180"]
+    # the plates sit at VCM as at the end of sampling, also where the VCM
+    # switches' boosted gates have no operating point of their own
+    probes += ["vbot%s%d xadc.xcore.bot%s%d 0 {vcm}" % (side, k, side, k)
+               for k in BITS for side in "pn"]
+    measures = ["ac lin 1 %g %g" % (frequency, frequency),
+                "let c_top_p = abs(imag(i(vtopp))) / %g / 0.5" % omega,
+                "let c_top_n = abs(imag(i(vtopn))) / %g / 0.5" % omega,
+                "print c_top_p c_top_n"]
+    return assembled_deck(header, netlist, "top-plate capacitance at the end of sampling",
+                          {"ctl_precharge": "{vdd}"}, probes, measures)
+
+
+def bottom_plate_deck(header, netlist, frequency=1e6):
+    """Every bit connected upward, with its plates at the reservoir levels.
+
+    The bottom plates and the reservoir terminals move together, with the
+    top plates held, so the reservoir carries no current and each
+    bottom-plate source sees all that sits on the plate side of the
+    crossbar.  Less the bit's weight, that is C_B,k, which starts from VCM
+    when the bit connects; coupling to the other side's top plate counts
+    twice, once as load and once against the weight.  What sits on the
+    reservoir side is precharged with the reservoir and adds to its beta, by
+    well under 0.1%, so it is left out.
+    """
+    omega = 2 * math.pi * frequency
+    probes = ["vtopp xadc.xcore.topp 0 dc {vcm}", "vtopn xadc.xcore.topn 0 dc {vcm}"]
+    measures = ["ac lin 1 %g %g" % (frequency, frequency)]
+    for k in BITS:
+        probes += ["vbotp%d xadc.xcore.botp%d 0 dc {vref} ac 1" % (k, k),
+                   "vbotn%d xadc.xcore.botn%d 0 dc 0 ac 1" % (k, k),
+                   "vresa%d xadc.xcore.resa%d 0 dc {vref} ac 1" % (k, k),
+                   "vresb%d xadc.xcore.resb%d 0 dc 0 ac 1" % (k, k)]
+        for side in "pn":
+            measures += ["let c_load%s%d = abs(imag(i(vbot%s%d))) / %g" % (side, k, side, k, omega),
+                         "print c_load%s%d" % (side, k)]
+    levels = {"ctl_up%d" % k: "{vdd}" for k in BITS}
+    return assembled_deck(header, netlist, "bottom-plate load of each connected bit",
+                          levels, probes, measures)
 
 
 def capacitances(measures):
     """Mean of the two sides, in switching order."""
     caps = [(measures["c_botp%d" % k] + measures["c_botn%d" % k]) / 2 for k in BITS]
     reservoirs = [measures["c_resb%d" % k] for k in BITS]
+    plates = [(measures["c_loadp%d" % k] + measures["c_loadn%d" % k]) / 2 for k in BITS]
+    loads = [plate - weight for plate, weight in zip(plates, caps)]
     c_total = (measures["c_top_p"] + measures["c_top_n"]) / 2
-    return {"caps": caps, "betas": [r / c for r, c in zip(reservoirs, caps)],
+    return {"caps": caps, "betas": [r / c for r, c in zip(reservoirs, caps)], "loads": loads,
             "c_total": c_total, "c_unit": caps[-1], "reservoirs": reservoirs}
 
 
 def measure_capacitances(header, netlist, folder):
-    """C_k, C_R,k and C_T of the corner from two block runs."""
-    array, cpu_array = ngspice.run(array_deck(header, netlist), folder, "array")
-    top, cpu_top = ngspice.run(top_plate_deck(header, netlist), folder, "top_plate")
-    measures = {**array, **top}
+    """C_k, C_R,k, C_B,k and C_T of the corner from three block runs."""
+    measures, cpu = {}, 0.0
+    for name, deck in (("array", array_deck), ("top_plate", top_plate_deck),
+                       ("bottom_plate", bottom_plate_deck)):
+        result, seconds = ngspice.run(deck(header, netlist), folder, name)
+        measures.update(result)
+        cpu += seconds
     ngspice.require(measures, capacitance_names(), "capacitance runs")
-    return capacitances(measures), cpu_array + cpu_top
+    return capacitances(measures), cpu
 
 
 def capacitance_names():
     names = []
     for k in BITS:
-        names += ["c_botp%d" % k, "c_botn%d" % k, "c_resb%d" % k]
+        names += ["c_botp%d" % k, "c_botn%d" % k, "c_resb%d" % k, "c_loadp%d" % k, "c_loadn%d" % k]
     return names + ["c_top_p", "c_top_n"]
 
 
@@ -116,6 +198,14 @@ def dc_inputs(sizes, fractions, vref):
             code = 510 if code == 511 else 513
         codes.append(code)
     return closed_form.code_centres(codes, step_list), codes
+
+
+def form_gap(sizes, inputs, expected, vref):
+    """Largest code difference at the given inputs between the printed form
+    (expected) and the per-bit form with each bit's bottom-plate load."""
+    step_list = closed_form.steps(sizes["caps"], sizes["c_total"], sizes["betas"], vref,
+                                  form="array", loads=sizes["loads"])
+    return code_error([closed_form.convert(v, step_list) for v in inputs], expected)
 
 
 def input_sources(schedule, vcm):
@@ -184,21 +274,74 @@ def conversion_starts(slow_flags):
     return starts, time
 
 
-def transient_deck(header, netlist, inputs, conversions, vcm, slow_pin, saves, control):
-    """Whole converter from power-up; each input arrives mid-way through the
-    conversion before its own.
+def step_sources(inputs, conversions, vcm):
+    """Input pins for DC inputs, each arriving mid-way through the conversion
+    before its own.
 
     inputs: differential volts for each conversion, conversions: its start
-    and length, slow_pin: PWL text of the SLOW pin.
+    and length.
     """
     schedule = [(0.0, inputs[0])]
     for vin, (start, length) in zip(inputs[1:], conversions[:-1]):
         schedule.append((start + length / 2, vin))
+    return input_sources(schedule, vcm)
+
+
+def tone_sources(amplitude, frequency, phase_deg, vcm):
+    """Input pins for a differential sine of the given peak amplitude."""
+    return ["vinp inp_pin 0 sin(%.6g %.6g %.6g 0 0 %.6g)" % (vcm, amplitude / 2, frequency, phase_deg),
+            "vinn inn_pin 0 sin(%.6g %.6g %.6g 0 0 %.6g)" % (vcm, -amplitude / 2, frequency, phase_deg)]
+
+
+def transient_deck(header, netlist, sources, slow_pin, saves, control):
+    """Whole converter from power-up, with the given input pin sources and
+    the SLOW pin as PWL text."""
     lines = ["* converter transient", ".include %s" % header, ".include %s" % netlist,
              ".param slow_pin=0", converter_text().replace("{slow_pin}", slow_pin)]
-    lines += input_sources(schedule, vcm)
+    lines += sources
     lines += [".control", "save " + " ".join(saves)] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def tran_line(stop_s):
+    """Transient from power-up.
+
+    uic starts every node at zero, which with the supplies rising from zero
+    is the power-up state, so ngspice solves no operating point and never
+    falls back to a transient one that leaves latches undecided.
+    """
+    return "tran 0.5n %.6g uic" % stop_s
+
+
+XTRTOL = re.compile(r"^(\.option [^\n]*?) xtrtol=\d+", re.M)
+
+
+def strict_deck(text):
+    """The same deck with trtol left at the 1 that ngspice sets beside
+    XSPICE devices, or None when the deck sets no xtrtol."""
+    strict = XTRTOL.sub(r"\1", text)
+    return strict if strict != text else None
+
+
+def run_segments(jobs):
+    """Segments side by side, one ngspice each. A segment that stops with
+    too small a timestep runs once more at trtol 1, slower but steadier
+    (doc/failures.rst 1.9).
+
+    Returns the measures of each segment, the CPU seconds of all runs and
+    the number of segments run again.
+    """
+    return ngspice.run_side_by_side(jobs, rerun=strict_deck)
+
+
+def bench_exit(main, name):
+    """Exit code of a converter bench's main: a failed run, a missing
+    measure or a bad record prints its reason and gives 1."""
+    try:
+        return main()
+    except (ngspice.SimulationError, spectrum.RecordError, KeyError, ValueError) as error:
+        print("%s: %s" % (name, error), file=sys.stderr)
+        return 1
 
 
 def readout_saves():

@@ -1,11 +1,12 @@
 # ----------------------------------------------------------------------------
 # ngspice.py  --  run a deck and read its measures
 # ----------------------------------------------------------------------------
+import concurrent.futures
 import os
 import pathlib
 import re
-import resource
 import subprocess
+import time
 
 OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
 
@@ -13,7 +14,12 @@ MEASURE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", re.I)
 
 
 class SimulationError(RuntimeError):
-    pass
+    """A run that failed, with its log text and the CPU seconds it took."""
+
+    def __init__(self, message, log_text="", cpu=0.0):
+        super().__init__(message)
+        self.log_text = log_text
+        self.cpu = cpu
 
 
 def write_spiceinit(folder):
@@ -27,7 +33,7 @@ def write_spiceinit(folder):
     (pathlib.Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck_text, folder, name, timeout_s=3600):
+def run(deck_text, folder, name, timeout_s=1800):
     """Run one deck in folder; return its measures and CPU seconds."""
     folder = pathlib.Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -35,23 +41,59 @@ def run(deck_text, folder, name, timeout_s=3600):
     deck = folder / (name + ".sp")
     log = folder / (name + ".log")
     deck.write_text(deck_text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
-        try:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
-                                  stderr=subprocess.STDOUT, timeout=timeout_s)
-        except subprocess.TimeoutExpired:
-            raise SimulationError("%s ran past %d s" % (name, timeout_s)) from None
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        # wait4 gives this child's own CPU time, also when several decks
+        # run side by side from threads
+        deadline = time.monotonic() + timeout_s
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                os.wait4(process.pid, 0)
+                raise SimulationError("%s ran past %d s" % (name, timeout_s))
+            time.sleep(0.2)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    cpu = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if done.returncode != 0:
-        raise SimulationError("%s: ngspice exited with %d, see %s" % (name, done.returncode, log))
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exited with %d, see %s" % (name, process.returncode, log),
+                              text, cpu)
     for bad in ("Error:", "error:", "Timestep too small", "simulation aborted",
-                "doAnalyses: TRAN", "measure error"):
+                "simulation(s) aborted", "doAnalyses: TRAN", "measure error",
+                "Transient op started"):
         if bad in text:
-            raise SimulationError("%s: '%s' in %s" % (name, bad.strip(), log))
+            raise SimulationError("%s: '%s' in %s" % (name, bad.strip(), log), text, cpu)
     return parse(text), cpu
+
+
+def run_side_by_side(jobs, timeout_s=1800, rerun=None):
+    """Run (deck text, folder, name) jobs at once, one ngspice each.
+
+    A job that stops with too small a timestep is run once more from the
+    deck that rerun(text) gives, in a folder 'rerun' of its own, when rerun
+    is given and gives one. Returns the measures of each job in order, the
+    CPU seconds of all runs, and how many jobs were run again.
+    """
+    def one(text, folder, name):
+        try:
+            measures, cpu = run(text, folder, name, timeout_s)
+            return measures, cpu, 0
+        except SimulationError as error:
+            again = rerun(text) if rerun and "Timestep too small" in error.log_text else None
+            if again is None:
+                raise
+            measures, cpu = run(again, pathlib.Path(folder) / "rerun", name, timeout_s)
+            return measures, cpu + error.cpu, 1
+
+    with concurrent.futures.ThreadPoolExecutor(len(jobs)) as pool:
+        futures = [pool.submit(one, text, folder, name) for text, folder, name in jobs]
+        done = [future.result() for future in futures]
+    return ([measures for measures, _, _ in done], sum(cpu for _, cpu, _ in done),
+            sum(again for _, _, again in done))
 
 
 def parse(text):

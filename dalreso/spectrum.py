@@ -79,6 +79,14 @@ def analyse(codes, cycles, bits=10):
     }
 
 
+def figures(codes, cycles, bits=10):
+    """analyse(), refusing a record whose largest tone is not in its bin."""
+    result = analyse(codes, cycles, bits)
+    if result["largest_bin"] != cycles:
+        raise RecordError("largest tone in bin %d, not %d" % (result["largest_bin"], cycles))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("record", help="a relative path is taken in $SIGNOFF_DIR when that is set")
@@ -88,13 +96,9 @@ def main(argv=None):
     if not os.path.isabs(record) and os.environ.get("SIGNOFF_DIR"):
         record = os.path.join(os.environ["SIGNOFF_DIR"], record)
     try:
-        result = analyse(read_codes(record), args.cycles)
+        result = figures(read_codes(record), args.cycles)
     except RecordError as error:
         print("spectrum: %s" % error, file=sys.stderr)
-        return 1
-    if result["largest_bin"] != args.cycles:
-        print("spectrum: largest tone in bin %d, not %d"
-              % (result["largest_bin"], args.cycles), file=sys.stderr)
         return 1
     print("sndr_db = %.3f" % result["sndr_db"])
     print("tone_dbfs = %.3f" % result["tone_dbfs"])

@@ -6,96 +6,174 @@ Design review
 =============
 
 The plan was reviewed before design work for ordinary operation, for
-limits, errors and mode changes, and for its budgets. Findings 1 to 6 are
-serious. The table below gives each failing case, the fix taken into the
-plan, and the test or run that covers it in this version. "Not built yet"
-means that the covering part stands in signoff/pending.
+limits, errors and mode changes, and for its budgets, and again after the
+first transistor cut. The table below gives each failing case, its severity,
+the fix taken into the plan, and the test or run that covers it in this
+version. "Not built yet" means that the covering part stands in
+signoff/pending. Figures are from the schematic blocks with the drawn array
+extracted, in the runs named.
 
 .. list-table::
    :header-rows: 1
-   :widths: 4 30 26 40
+   :widths: 4 28 8 24 36
 
    * - No.
      - Failing case
+     - Severity
      - Fix
      - Covered by
    * - 1
      - The full scale left out the top-plate parasitic, so a -0.5 dBFS tone
        set on the old span clips and reads 37.6 dB.
+     - serious
      - Full scale is +/-G (512 C_u/C_T)(VRP - VRN) with the corner's C_T.
      - pytest: C_T = 562 C_u gives +/-0.897 V; the spectrum code reports
-       codes at 0 and 1023. adc_sine takes its amplitude from the measured
-       typical C_T (make tone).
+       codes at 0 and 1023. adc_sine takes its amplitude from the C_T that
+       its own block run measures.
    * - 2
      - A model on the printed closed form with per-bit betas never gives
        codes 511 and 512.
+     - serious
      - The model steps by the per-bit form; the printed form is only the
        code-error reference.
      - pytest: the per-bit form equals an independent nodal charge solution
-       with unequal betas, and the printed form misses 511 and 512. The model
-       and its histogram are not built yet.
+       with unequal betas and with bottom-plate loads, and the printed form
+       misses 511 and 512. The model and its histogram are not built yet.
    * - 3
      - C_T taken from the array alone puts the closed-form code 5 LSB off.
+     - serious
      - C_T is measured at every corner by a block run of the assembled top
        plate.
-     - adc_dc measures C_T at each corner before its transient; pytest: 12
-       C_u less C_T moves the 0.85 full-scale code by at least 8.
+     - adc_dc measures C_T at each corner before its transient (1396.5,
+       1496.4 and 1298.2 fF); pytest: 12 C_u less C_T moves the 0.85
+       full-scale code by at least 8.
    * - 4
      - No state gave a valid first conversion.
+     - serious
      - Defined idle state; the first conversion after RST_N or EN is not
        flagged; adc_dc starts from empty capacitors and discards one.
-     - adc_dc power-up start at every corner (row conversions). The logic
-       bench and the 50 us EN-low run are not built yet.
+     - adc_dc starts every segment from power-up at every corner (row
+       conversions, 8 of 8). The logic bench and the 50 us EN-low run are
+       not built yet.
    * - 5
      - Comparator noise budgeted at slow_cold gives 56.0 dB at 85 C.
+     - serious
      - Noise at most 0.5 mV rms at fast_hot.
-     - comp_noise (.noise estimate) at every corner in blocks.toml, goal
-       500 uV. Feeding it to the model is not built yet.
+     - comp_noise (.noise estimate) at every corner in blocks.toml, 119 uV
+       at fast_hot. Feeding it to the model is not built yet.
    * - 6
      - In slow mode the off crossbar NMOS leaks a connected reservoir.
-     - Stacked off devices in the crossbar; droop term in the model.
-     - adc_speed at fast_hot (row speed_shift). The bit-slice droop block run
-       and the model's droop term are not built yet.
+     - serious
+     - Stacked off NMOS in the crossbar; droop term in the model.
+     - slice_slow at fast_hot, row slice_droop (0.038 LSB of 0.05); adc_speed
+       at fast_hot (row speed_shift). The model's droop term is not built
+       yet.
    * - 7
      - 0.2 nA into each top plate droops the sides apart by 0.81 mV.
+     - minor
      - 0.12 nA a side, with a T-switch.
-     - boot_leak at every corner in blocks.toml, goal 0.12 nA.
+     - boot_leak at every corner in blocks.toml, 0.076 nA at fast_hot.
    * - 8
      - 17.2 pF recharges in 4.9 time constants, not 5.
+     - minor
      - Residue below 0.25 LSB at slow_cold; G settled once C_T is measured.
-     - adc_dc prints every reservoir voltage at the end of the last sampling
-       phase at each corner. The -0.85 then +0.85 pair is not run yet.
+     - adc_dc ends with the -0.85 and +0.85 pair and prints each reservoir
+       after the sampling phase between them; row recharge_residue,
+       0.22 LSB at slow_cold.
    * - 9
      - adc_sine was missing from the CPU budget.
+     - minor
      - CPU budget for every run.
-     - The README records the CPU time of every bench at each corner run.
+     - The README records the CPU and wall time of every bench.
    * - 10
      - DRDY lasted 8 clocks in slow mode.
+     - minor
      - DRDY is a one-clock pulse in either mode.
      - rtl/sar_ctrl.sv registers DRDY for one clock. The logic bench that
        counts it is not built yet.
    * - 11
      - The boosted gate sees up to 1.77 V to the unsettled drain at
        fast_hot.
+     - minor
      - No bootstrap device sees more than 1.32 V between two terminals.
-     - boot_stress scans every terminal pair of every device, goal 1.32 V in
-       blocks.toml. Still missed at fast_hot (1.362 V); listed in
-       signoff/pending.
+     - boot_stress scans every terminal pair of every device at every
+       corner. Still missed at fast_hot (1.362 V), after three recorded
+       attempts; listed in signoff/pending.
    * - 12
      - Leakage came from a hot run at every corner.
+     - minor
      - Leakage block runs at each corner.
-     - boot_leak runs at each corner. The model that prints the corner of
-       each parameter is not built yet.
+     - boot_leak and slice_slow run at each corner. The model that prints
+       the corner of each parameter is not built yet.
    * - 13
-     - The per-bit form leaves out the bottom-plate capacitance that each
-       reservoir must charge; at 0.3 C_u a unit the plan's betas give about
-       +0.8 LSB of DNL at mid-scale.
-     - Carry each bit's bottom-plate capacitance in the per-bit form, the
-       sizing and the model.
-     - Not built yet; listed in signoff/pending. The case holds: the nodal
-       charge solution in tests/test_bottom_plate.py gives a major carry of
-       1.95 LSB with 0.3 C_u a unit and 1.70 LSB with the schematic's
-       estimated wire and junction loads, against 1.0 without them. Both
-       stand as expected failures until the per-bit form and the sizing carry
-       the load. adc_dc stays within 2 LSB of the closed form at tt, which
-       does not bound DNL.
+     - A connected reservoir also charges its bit's bottom-plate
+       capacitance, which the per-bit form and the sizing left out: major
+       carry 1.70 LSB with the first cut's loads.
+     - serious
+     - c_B,k in the per-bit form and the sizing; C_B,k measured at each
+       corner; the load held to 0.05 C_u a unit on the two largest plates.
+     - tests/test_bottom_plate.py (the two cases pass; the loaded form
+       equals the nodal solution); adc_dc prints C_B,k at every corner and
+       the sizing takes it (make array). The 28 and 14 fF budget is missed,
+       30.7 and 18.9 fF; listed in signoff/pending.
+   * - 14
+     - At slow_cold the bit-7 plates were 65 mV apart at connection, so
+       codes at +/-0.85 of full scale landed 8 LSB off.
+     - serious
+     - Self-resetting comparator; VCM switches sized for 0.25 LSB C_T/C_k;
+       the partly boosted gate as the fallback.
+     - code_error at every corner: 2, 2 and 1 LSB (adc_dc); slice_recovery
+       at slow_cold, 0.054 LSB.
+   * - 15
+     - The top-plate common mode climbed from 0.45 to 0.68 V and lifted the
+       connected plates 0.11 V above the supply.
+     - serious
+     - The remedy of 14; no plate or reservoir terminal beyond a rail by more
+       than 0.1 V.
+     - adc_dc prints the common mode at the firings (0.478 to 0.502 V) and
+       the plate range (up to 1.076 V at slow_cold, no longer above the
+       supply); row plate_rails. The plates still dip 0.146 V below ground
+       when the comparator fires; listed in signoff/pending.
+   * - 16
+     - At G = 0.97 the printed form lands up to 6 LSB from the closed-form
+       code with 0.3 C_u a unit of load.
+     - serious
+     - G stays 0.985; the bottom-plate load is budgeted.
+     - tests/test_forms.py: the per-bit form with each corner's measured
+       C_B,k and C_T stays within 1 LSB of the printed form at the adc_dc
+       inputs (tests/cases/capacitances_*.txt).
+   * - 17
+     - A reset driven by the decision alone either leaves the tail on or
+       fires three or more times a clock.
+     - serious
+     - A done latch, set by the decision and cleared while the clock is low.
+     - comp_speed at every corner: one firing a clock (rows comp_fires_once
+       and comp_fires_only_once), no output change from 2 ns before to 1 ns
+       after the sampling edge (comp_output_steady), fast and slow sequence.
+   * - 18
+     - A VCM gate boosted to VCM + VDDA sees up to 1.6 V to its drain at
+       fast_hot.
+     - serious
+     - A capacitive fraction of the boost.
+     - The boosted gate is precharged from VRP and kicked by a fraction of
+       it, at most 1.30 V; slice_fast scans every terminal pair at fast_hot
+       with the comparator firing (row slice_stress, 1.473 V, set by the
+       plates' dip of 15, not by the boost); listed in signoff/pending.
+   * - 19
+     - CI took 38 to 48 minutes; adc_sine was one 35-minute run.
+     - serious
+     - No run over 15 minutes of wall time; records cut into segments;
+       extraction measured and held to 8 minutes.
+     - adc_dc, adc_speed and adc_sine run as segments side by side; Magic
+       extracts the array in about 1 s. The README's CPU and wall-time table
+       comes from a whole CI run.
+   * - 20
+     - boot_settle converged only through ngspice's transient fallback of
+       the operating point.
+     - minor
+     - Every bench with a latch or boosted node starts from a power-up ramp
+       or a stated initial condition.
+     - boot_settle and boot_leak ramp up with uic; the converter benches
+       start with uic; the comparator benches state their initial nodes;
+       dalreso/ngspice.py fails any converter run with a transient operating
+       point in its log.

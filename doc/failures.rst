@@ -6,7 +6,8 @@ Design failures
 ===============
 
 Each note gives what was seen, its cause and the fix. Figures come from
-schematic simulation at the corner named. Figures called a probe run come
+schematic simulation at the corner named, with the drawn array extracted
+where a note says so. Figures called a probe run come
 from a development deck of the whole converter, kept outside the project, that
 converts one +0.8 V DC input and saves the top plates and the bottom plates
 and reservoirs of bits 8 and 7; the other figures come from the benches
@@ -46,11 +47,63 @@ named.
    over 40 samples.
 
 1.4 Top-plate common-mode drift
-   Through a conversion the top-plate common mode moves by up to 0.27 V,
+   Through a conversion the top-plate common mode moved by up to 0.27 V,
    because the charge that the comparator takes and returns lands on a
-   network whose floating part grows with each connected bit. It is not
-   fixed yet. The comparator and the off bootstrap switches work over the
-   range seen (0.37 to 0.78 V).
+   network whose floating part grows with each connected bit. Fix: the
+   comparator resets itself through its done latch a few nanoseconds after
+   it fires (2.5), so the charge returns at once. adc_dc now prints the
+   common mode at the firing instants, 0.478 to 0.502 V over the three
+   corners (schematic blocks, extracted array).
+
+1.5 Transient fallback of the operating point in the converter benches
+   At slow_cold the converter transient found no operating point (gmin and
+   source stepping both failed) and ngspice fell back to a transient one,
+   which can leave a latch undecided. Fix: every converter transient starts
+   with uic from all nodes at zero, which is the power-up state because the
+   supplies rise from zero, and dalreso/ngspice.py fails a run whose log
+   shows a transient operating point.
+
+1.6 No operating point for the capacitance block runs
+   At slow_cold the C_T run hung in a transient operating point, and later,
+   with the boosted VCM gates, failed with a time step too small. Cause: the
+   held reservoirs, the boost and latch nodes and the floating tail node have
+   no DC path. Fix: precharge stays on in the C_T run, the bottom plates are
+   held at VCM by sources, and the three AC runs put 1 Tohm from every node
+   to ground, four decades above the impedance of a femtofarad at 1 MHz.
+
+1.7 Bottom-plate load counted on the wrong side of the crossbar
+   The first C_B run drove the connected plates alone, so the reservoir
+   terminals' own plate parasitics (64 fF from resb8 to vssa in the
+   extracted array) counted as load, and C_B,8 read 96 fF. Those terminals
+   are precharged with the reservoir; a nodal solution with 0.1% and 0.6% of
+   C_R on them moves the steps by 1e-5. Fix: the run moves the reservoir
+   terminals with the plates, and C_B,k is what sits on the plate side.
+   Also, the array run drove both top plates in phase, which added a plate's
+   coupling to the other side's top plate to its weight instead of taking it
+   off. Fix: the top plates are driven differentially.
+
+1.8 CPU time of the whole-converter transients
+   With the self-resetting comparator, the boosted VCM switches and the
+   extracted array, one segment of adc_dc (2.9 us) took about 15 minutes of
+   CPU at reltol 1e-4, over the 12-minute wall budget. A reltol of 1e-3 ran
+   1.7 times faster and gave the same eight adc_dc codes at tt, but stopped
+   two of 13 transients in a whole run with "tran simulation(s) aborted" and
+   no reason given; 5e-4 stopped five of 13. Cause of the cost: ngspice cuts
+   trtol from 7 to 1 wherever XSPICE devices are present, which the
+   co-simulated logic brings. First fix: reltol stays 1e-4 and xtrtol=7
+   restores the usual trtol, 1.5 times faster, and adc_sine runs in eight
+   segments of four counted conversions.
+
+1.9 Timestep too small with trtol 7
+   With xtrtol=7, two adc_dc segments (segment 1 at slow_cold, segment 2 at
+   fast_hot) stopped at 1.83 us and 2.14 us with "Timestep too small ...
+   trouble with node vrp", and wrote no codes. Cause: the looser truncation
+   error estimate lets the step grow across a switching edge, and Newton
+   then fails at the reference node. More iterations a step (itl4=40)
+   stopped at the same instants. Fix: xtrtol=4; both segments then ran past
+   the failing instants (at 169 s of CPU a microsecond of simulated time, against
+   about 290 s at trtol 1 and 152 s at 7), and the tt codes are compared
+   with trtol 1 in doc/corners.rst.
 
 2. Comparator
 -------------
@@ -79,6 +132,47 @@ named.
    matching took 6.1 ns to decide 0.25 LSB against 1.4 ns. The NMOS pair was
    chosen.
 
+2.5 Self reset and offset shift over common mode
+   The first cut moved its threshold by 0.73 to at least 3.98 mV between
+   0.35 and 0.8 V of common mode (8 samples, tt), and its reset kick lifted
+   the top plates at the DAC edge. Cause: with a switch tail the pair went
+   deeper into strong inversion as the common mode rose, so the gain that
+   divides the latch mismatch fell about fourfold, and the slow release let
+   the mismatched 3 um reset devices carry the pair current as integration
+   began. Fix: a done latch, set by the decision and cleared while the clock
+   is low, turns the tail off and the reset on in one gate delay; a sharp
+   release from a NOR gate; smaller reset devices; a current-source tail; and
+   a wide pair (80 um by 0.5 um) in weak inversion.
+
+2.6 Latch mismatch at high common mode
+   A 5 mV offset on one latch NMOS gate moved the threshold by 0.40 mV at
+   0.35 V but 0.68 mV at 0.8 V. Cause: the tail node follows the common mode,
+   so the pair leaves saturation soon after the latch starts. Attempts: a
+   40 um pair with a switch tail (0.44 mV worst in 8 samples, 2.2 mV offset
+   sigma), a 25 uA current-source tail (0.64 mV worst in 6 samples), and the
+   final wide pair with weak latch PMOS (0.652 mV at slow_cold over
+   0.35 to 0.8 V, 0.078 mV over 0.45 to 0.55 V, 40 samples).
+
+2.7 Floating tail node in the comparator benches
+   Gmin stepping failed at 0.35 V of common mode and for some mismatch
+   draws, because in reset the tail node is held only by leakage. Fix: a
+   .nodeset of the tail at 0.6 V and of the drain and latch nodes at vdd.
+
+2.8 Done latch in comp_noise
+   The noise estimate read 5.97e7 uV, because with the clock held high the
+   operating point found the done latch set and the tail off. Fix: a DC-only
+   hold of done at 0 V in the bench.
+
+2.9 Kick of the firing on the floating plates (open)
+   Each firing draws about 40 fC from the top plates (a 35 mV dip on 1.2 pF
+   in comp_speed). Late in a conversion the top plates have little
+   capacitance to ground, so connected plates dip to -0.146 V at slow_cold
+   (adc_dc), against the 0.1 V rail margin. A 35 fF MIM from each input to
+   the tail-enable node cut the dip in comp_speed from 35 to 16 mV at tt,
+   but raised the energy to 0.49 pJ, widened the slow_cold offset shift over
+   0.35 to 0.8 V to 0.82 mV, and made comp_speed stop at fast_hot with a
+   time step too small. It was not taken.
+
 3. Bootstrap switch
 -------------------
 
@@ -105,9 +199,31 @@ named.
    switch is 0.3 um wide and 0.13 um long, which gives 0.076 nA.
 
 3.5 Remaining over-stress (open)
-   At fast_hot the worst terminal pair still reaches 1.362 V, on the latch
-   devices at the edge that starts tracking. The switch devices stay below
-   1.18 V. This stands open in signoff/pending.
+   At fast_hot the worst terminal pair reaches 1.362 V (boot_stress), from
+   the latch to boost_bottom as tracking starts: the rising sample edge
+   couples a 53 mV bump into the kick node through the Miller capacitance of
+   its drivers, and the 20 fF kick capacitor carries it onto the latch. The
+   limit equals the fast_hot supply, and the sample input from the kit's
+   sg13g2_buf_2 (1.3276 V) and the hold inverter's output (1.331 V) already
+   pass it by their own overshoot, so no sizing of the switch can bring every
+   pair within 1.32 V. Three attempts: 50 fF from the kick node to vssa
+   brought the latch to 1.327 V, but at fast_hot the kick then reached only
+   14 mV and the switch stayed on in hold; swapping the order of the kick
+   pull-up stack gave 1.455 V (kick to kick_mid); a 0.3 um kick pull-down
+   gave 1.427 V (the kick node 0.1 V below ground as tracking starts). The
+   first cut stands, 1.362 V, and the row stays open in signoff/pending.
+
+3.6 First sample after power-up (bench)
+   With power-up added to boot_leak, its switches leaked 6 uA at slow_cold.
+   Cause: the bench sampled 10 ns after the supply ramp, with the boost
+   capacitor empty, so the kick could not set the latch for hold. In the
+   converter the switches idle in hold under reset first. Fix: the bench
+   idles 300 ns in hold before its sampling window, as under reset.
+
+3.7 Transient fallback of the operating point (bench)
+   boot_settle and boot_leak converged only through ngspice's transient
+   fallback at tt and slow_cold. Fix: both ramp their supplies from zero
+   and start with uic.
 
 4. Bit slice and array
 ----------------------
@@ -118,23 +234,137 @@ named.
    near-square whose capacitance, area and perimeter terms together, equals
    its units' capacitance.
 
-4.2 Code error at slow_cold (open)
-   adc_dc at slow_cold gives codes up to 8 LSB outside the closed form at
+4.2 Code error at slow_cold
+   adc_dc at slow_cold gave codes up to 8 LSB outside the closed form at
    +/-0.85 of full scale, against 2 LSB at tt and fast_hot. A probe run of a
    +0.8 V conversion at slow_cold showed the cause: the bottom plates of the
    bits not yet connected were still up to 60 mV from VCM at the next
-   decision. The comparator's reset devices, delayed by a 4 um long inverter,
-   engage about 4 ns after its clock falls at slow_cold and lift the top
-   plates by 0.18 V, and the VCM switches (1 um for the 128-unit bit) have
-   only 80 mV of overdrive at 1.08 V and -40 C, so the unconnected bottom
-   plates recover too slowly. Not fixed yet.
+   decision, because the comparator's reset lifted the top plates by 0.18 V
+   at the DAC edge and the VCM switches had only 80 mV of overdrive at
+   1.08 V and -40 C. A second probe with the VCM switches widened from 1.4 to
+   3 um cut the error to 11 mV, still with a 5.5 ns recovery. Fix: the
+   comparator resets itself early (2.5), and the NMOS of each VCM switch
+   takes a boosted gate (4.3). adc_dc now gives 2, 2 and 1 LSB at tt,
+   slow_cold and fast_hot on the extracted array.
 
-   A second probe run at slow_cold with the VCM switches widened from
-   1.4 um to 3 um (scaled by the square root of the units, as before) cut the
-   bit-7 bottom plate's error at the next decision from 60 mV to 11 mV, but
-   it still recovered with a time constant of about 5.5 ns, because both
-   devices of the switch are near threshold at 1.08 V and -40 C with 0.5 V
-   on them. That width was not adopted: its leakage into the connected
-   reservoirs at fast_hot and its adc_dc figure were not run. A switch whose
-   gate is driven beyond the supply, like the sampling switch, is the next
-   candidate.
+4.3 VCM switch too weak at slow_cold
+   With its source at VCM, body effect leaves the unboosted NMOS near
+   threshold (14 uS/um). Plates sat 3.5 mV above VCM at the end of sampling
+   and up to 9.5 mV at connection in the slice bench. Widening alone would
+   need about 19 um on the 256-unit plate, twice the junction budget and
+   about 12 nA of hot leakage. Fix: a gate precharged from vrp and kicked by
+   a NOR powered from vrp through a MIM divider, which ends sampling at 1.18
+   to 1.25 V and never exceeds 1.30 V. The plan's VCM + 0.75 VDDA would put
+   1.49 V from gate to bulk at fast_hot. A first boost level ran up to
+   1.338 V on switching transients, so the kick fraction was cut to 0.17 of
+   the node and the delay lengthened.
+
+4.4 First-cut slice over the bottom-plate budget
+   Its own junctions were 38.9 fF on the 256-unit plate. Fix: single PMOS
+   crossbar paths (their gates at vdda hold them off), two-finger devices
+   with the plate on the shared drain, and a smaller precharge pair (about
+   850 ohm at slow_cold). Its share on the plate side is now 4.8 fF
+   (slice_load).
+
+4.5 Delay node pulled below ground
+   The long device of the boost delay coupled its node 0.21 V below ground
+   when its gate fell. Fix: the long device gets a static gate, with a short
+   switch in series.
+
+4.6 Boost too short at fast_hot
+   The early phase lasted 1 ns, so the boosted gate was only precharged to
+   0.66 V before the kick. Fix: a 31 fF delay capacitor and a wider boost
+   precharge device.
+
+4.7 Step settling on the extracted array
+   With the extracted array the 256-unit step settled to 0.78 LSB at 12 ns
+   at slow_cold (slice_slow), against 0.215 LSB on the schematic array: the
+   connected plates and their reservoir drift together for about 12 ns while
+   the top-plate common mode settles through the VCM switches of the other
+   bits. Fix: the boosted VCM NMOS widened from 2 to 2.5 um times units/256,
+   which gives 0.056 LSB and raises the droop at fast_hot from 0.023 to
+   0.038 LSB.
+
+4.8 Crossbar conduction while the supplies ramp
+   slice_switch read -38.8 ns of break-before-make at slow_cold: the crossbar
+   PMOS gates lag their rising sources by more than 0.2 V for about 0.5 ns
+   during the supply ramp, while precharge is on. It happens before any
+   conversion, and the first conversion after power-up is discarded, so it is
+   accepted, and the bench judges the edges of the sequence only.
+
+4.9 Slice over-stress (open)
+   At fast_hot a slice device sees 1.473 V (slice_fast), across PMOS drain
+   to gate or bulk: the connected plates dip about 0.15 V below ground when
+   the comparator fires (2.9), and switching edges add 0.02 to 0.16 V on
+   logic and stack nodes. Three attempts: 1.534 V with the delay-node dip of
+   4.5, 1.481 V after that fix, and 1.601 V with keepers on the floating
+   stack nodes, not taken. The row stays open in signoff/pending.
+
+4.10 Reservoir droop at ff, 1.08 V, 85 C (crossing)
+   The crossing run of doc/corners.rst gave slice_droop 0.066 LSB at MOS
+   ff, 1.08 V and 85 C, over the 0.05 LSB budget, where fast_hot gives
+   0.038. Cause: an off crossbar PMOS has its gate at vdda, only 80 mV above
+   a reservoir terminal at vrp when the supply is 1.08 V, so its
+   subthreshold leakage drains the connected reservoir. A precharge PMOS at
+   twice the minimum length moved it to 0.065 LSB only; the crossbar PMOS
+   at twice the minimum length gave 0.042. Fix: xup_p and xdn_p are drawn
+   at 0.26 um. Step settling at slow_cold moves from 0.09 to 0.15 LSB of
+   its 0.25 budget, and the slice's plate load at fast_hot from 4.8 to
+   5.2 fF.
+
+5. Drawn array
+--------------
+
+5.1 Merged tiles gave a carry error
+   Units merged into 2 by 8 tiles gave a major-carry error of -0.42 LSB.
+   Cause: TopMetal1 crossing a plate joint couples 50 to 90 aF to the plates
+   beside it, and small bits have more joints a unit. Fix: every row of two
+   units has its own Metal5 plate, so every unit sees the same crossings
+   (152 aF a unit).
+
+5.2 Strip ends
+   TopMetal1 running past the end rows added 14 to 34 aF a unit there. Fix:
+   it ends 0.24 um past the last row, with the TopVia2 over that row.
+
+5.3 Thin links in every row
+   Metal4 links and via pads in every row added about 19 fF to the 256-unit
+   plate from their edge capacitance. Fix: Metal5 bridges join the rows.
+
+5.4 Channel wires beside the strips
+   Bottom-plate wires running beside a strip added 0.03 to 0.1 fF to their
+   bit's weight. Fix: they run in the gaps between a P and an N strip,
+   ordered from the P strip, so that the two sides cancel.
+
+5.5 The kit's generator at 1.15 um
+   Its default clamps the width to 2 um, and its 0.2 um contact inset leaves
+   no room for a Vmim. Fix: wmin and lmin of 1.15, cap_surround 0 and
+   top_width 0.
+
+5.6 Magic in batch placed nothing
+   After the generator ran, the box stayed in the generator's cell, so the
+   first 16 units were silently not placed. Fix: box values 0 0 0 0 after
+   loading the top cell.
+
+5.7 Via pads under the minimum Metal4 area
+   0.3 um pads broke M4.d. Fix: 0.4 um pads.
+
+5.8 An analog configuration with an area row alone
+   signoff refused a configuration of kind analog whose only row was its
+   area ("no binding row is measured by a bench"). Fix: array_ac measures
+   the major carry of the extracted weights, with its own row.
+
+5.9 Bottom-plate load over budget (open)
+   The plan holds the 256-unit and 128-unit plates to 28 and 14 fF. The
+   extracted array with the slices gives 30.7 and 18.9 fF at tt on the plate
+   side (adc_dc), of which the slices take 4.8 fF on the 256-unit plate. The
+   plates and their side coupling give 19.9 fF on the unwired array, and the
+   bus that joins the two mirrored halves of a bit most of the rest. Three
+   attempts on the array's share (31.6 and 34.6 fF on the two 256-unit
+   plates in the final one): merged 2 by 8 tiles (28.8 and 37.5 fF, with the
+   carry error of 5.1), one plate a row joined on Metal4 (47 and 51 fF), and
+   one plate a row with Metal5 bridges (the final design; 6 um strip gaps
+   gave 35 and 39 fF). Lower loads would need merged blocks in two
+   dimensions, whose unit coupling then depends on the block's shape. With
+   the measured loads the printed form stays within 1 LSB of the per-bit
+   form at the adc_dc inputs at every corner (tests/test_forms.py), so G
+   stays 0.985, and the rows stay open in signoff/pending.

@@ -5,67 +5,95 @@
 .subckt bit_slice botp botn resa resb vrp vrn vcm sample up dn vdda vssa units=256
 
 * ---------------------------------------------------------------- widths (um)
-.param wpp = {max(0.3, 16*units/256)}
-.param wpn = {max(0.15, 5*units/256)}
-.param wxp = {max(0.3, 4*units/256)}
-.param wxn = {max(0.15, 1.8*units/256)}
-.param wvn = {max(0.15, 1.4*sqrt(units/256))}
-.param wvp = {wvn}
+* Every width follows the bit, and the slice's junctions on a connected
+* plate and its reservoir terminal stay near 0.04 C_u a unit (9.3 fF at 256,
+* 5.0 fF at 128, fast_hot), inside the bottom-plate load budget.
+.param scale = {units/256}
+.param wpp = {max(0.3, 6*scale)}     $ precharge pair about 800 ohm at slow_cold
+.param wpn = {max(0.15, 2.6*scale)}
+.param wxp = {max(0.3, 1.2*scale)}   $ crossbar PMOS at 0.26 um: a 256-unit step within 0.15 LSB in 12 ns at slow_cold
+.param wxn = {max(0.15, 0.7*scale)}
+.param wvn = {max(0.3, 2.5*scale)}   $ boosted VCM NMOS, sized for the step settling on the extracted array
+.param wvp = 0.3
+.param wbp = {max(0.3, 0.6*scale)}
 .param wln = 0.3
 .param wlp = 0.6
 
 * ------------------------------------------------------- junction geometry
-.param app = {wpp*0.34e-12}  ppp = {2*(wpp+0.34)*1e-6}
-.param apn = {wpn*0.34e-12}  ppn = {2*(wpn+0.34)*1e-6}
-.param axp = {wxp*0.34e-12}  pxp = {2*(wxp+0.34)*1e-6}
+* Wide devices take two fingers with the plate or reservoir side on the
+* shared inner drain (kit rules: 0.34 um outer, 0.38 um inner diffusion).
+.param ngpp = {wpp >= 1 ? 2 : 1}
+.param ngpn = {wpn >= 1 ? 2 : 1}
+.param ngvn = {wvn >= 1 ? 2 : 1}
+.param ngxp = {wxp >= 1 ? 2 : 1}
+.param adpp = {ngpp == 2 ? wpp*0.19e-12 : wpp*0.34e-12}
+.param pdpp = {ngpp == 2 ? (wpp+0.76)*1e-6 : 2*(wpp+0.34)*1e-6}
+.param aspp = {wpp*0.34e-12}
+.param pspp = {ngpp == 2 ? (2*wpp+1.36)*1e-6 : 2*(wpp+0.34)*1e-6}
+.param adpn = {ngpn == 2 ? wpn*0.19e-12 : wpn*0.34e-12}
+.param pdpn = {ngpn == 2 ? (wpn+0.76)*1e-6 : 2*(wpn+0.34)*1e-6}
+.param aspn = {wpn*0.34e-12}
+.param pspn = {ngpn == 2 ? (2*wpn+1.36)*1e-6 : 2*(wpn+0.34)*1e-6}
+.param advn = {ngvn == 2 ? wvn*0.19e-12 : wvn*0.34e-12}
+.param pdvn = {ngvn == 2 ? (wvn+0.76)*1e-6 : 2*(wvn+0.34)*1e-6}
+.param asvn = {wvn*0.34e-12}
+.param psvn = {ngvn == 2 ? (2*wvn+1.36)*1e-6 : 2*(wvn+0.34)*1e-6}
+.param adxp = {ngxp == 2 ? wxp*0.19e-12 : wxp*0.34e-12}
+.param pdxp = {ngxp == 2 ? (wxp+0.76)*1e-6 : 2*(wxp+0.34)*1e-6}
+.param asxp = {wxp*0.34e-12}
+.param psxp = {ngxp == 2 ? (2*wxp+1.36)*1e-6 : 2*(wxp+0.34)*1e-6}
 .param axn = {wxn*0.34e-12}  pxn = {2*(wxn+0.34)*1e-6}
-.param avn = {wvn*0.34e-12}  pvn = {2*(wvn+0.34)*1e-6}
 .param avp = {wvp*0.34e-12}  pvp = {2*(wvp+0.34)*1e-6}
+.param abp = {wbp*0.34e-12}  pbp = {2*(wbp+0.34)*1e-6}
 .param aln = {wln*0.34e-12}  pln = {2*(wln+0.34)*1e-6}
 .param alp = {wlp*0.34e-12}  plp = {2*(wlp+0.34)*1e-6}
 
+* ------------------------------------------------------------- boost divider
+* The kick lifts vcm_g by about a quarter of vrp above its vrp precharge.
+* The divider is mostly MIM, so that the channels of the VCM switches move
+* the boosted gate by no more than a quarter of a common-mode plate kick.
+.param cnode = {max(9f, 30f*scale)}
+.param cboost = {0.17*cnode}
+.param cbase = {max(2.2f, cnode - cboost - 1.5f - 7.8f*wvn)}
+.param sboost = {(sqrt(0.0256 + 6*cboost*1e15) - 0.16)/3*1e-6}
+.param sbase = {(sqrt(0.0256 + 6*cbase*1e15) - 0.16)/3*1e-6}
+
 * ------------------------------------------------------------------ precharge
-* The MSB pair gives about 300 ohm at slow_cold, small against the 2 kohm
-* of the reference pins, and every width follows its reservoir.
-xpre_p  resa  pre_p  vrp   vdda  sg13_lv_pmos w={wpp*1e-6} l=0.13u ng=1 as={app} ad={app} ps={ppp} pd={ppp}
-xpre_n  resb  pre_n  vrn   vssa  sg13_lv_nmos w={wpn*1e-6} l=0.13u ng=1 as={apn} ad={apn} ps={ppn} pd={ppn}
+xpre_p  resa  pre_p  vrp   vdda  sg13_lv_pmos w={wpp*1e-6} l=0.13u ng={ngpp} as={aspp} ad={adpp} ps={pspp} pd={pdpp}
+xpre_n  resb  pre_n  vrn   vssa  sg13_lv_nmos w={wpn*1e-6} l=0.13u ng={ngpn} as={aspn} ad={adpn} ps={pspn} pd={pdpn}
 
 * ---------------------------------------------------------------- VCM switches
-* Width grows with the square root of units. The NMOS alone conducts at
-* slow_cold, and narrow fingers lose drive, so the smaller bits need more
-* than their share to reset within sampling. It is kept no wider because
-* the NMOS on the low plate leaks from vcm into the connected reservoir.
-xvcm_pn botp  vcm_n  vcm   vssa  sg13_lv_nmos w={wvn*1e-6} l=0.13u ng=1 as={avn} ad={avn} ps={pvn} pd={pvn}
+xvcm_pn botp  vcm_g  vcm   vssa  sg13_lv_nmos w={wvn*1e-6} l=0.13u ng={ngvn} as={asvn} ad={advn} ps={psvn} pd={pdvn}
 xvcm_pp botp  vcm_p  vcm   vdda  sg13_lv_pmos w={wvp*1e-6} l=0.13u ng=1 as={avp} ad={avp} ps={pvp} pd={pvp}
-xvcm_nn botn  vcm_n  vcm   vssa  sg13_lv_nmos w={wvn*1e-6} l=0.13u ng=1 as={avn} ad={avn} ps={pvn} pd={pvn}
+xvcm_nn botn  vcm_g  vcm   vssa  sg13_lv_nmos w={wvn*1e-6} l=0.13u ng={ngvn} as={asvn} ad={advn} ps={psvn} pd={pdvn}
 xvcm_np botn  vcm_p  vcm   vdda  sg13_lv_pmos w={wvp*1e-6} l=0.13u ng=1 as={avp} ad={avp} ps={pvp} pd={pvp}
 
 * ------------------------------------------------------------------- crossbar
-* Every path is two devices in series, so that the off pair across a
-* connected reservoir leaks through a stack. The MSB step settles in about
-* 1 ns at slow_cold. The NMOS pairs have about the PMOS pairs' resistance,
-* so a common-mode kick on the floating top plates reaches both sides alike.
-* At a third of that width the comparator's kick left 10 mV of differential
-* on the top plates as it started to decide.
-xup_p1  resa  up_p   mup_p vdda  sg13_lv_pmos w={wxp*1e-6} l=0.13u ng=1 as={axp} ad={axp} ps={pxp} pd={pxp}
-xup_p2  mup_p up_p   botp  vdda  sg13_lv_pmos w={wxp*1e-6} l=0.13u ng=1 as={axp} ad={axp} ps={pxp} pd={pxp}
+* The PMOS paths are single devices, since their gates rise to vdda, above
+* any reservoir terminal, which holds them off. At the lowest supply that is
+* only 80 mV beyond vrp, so they are drawn at twice the minimum length, which
+* holds the slow-mode droop at ff, 1.08 V and 85 C (0.066 LSB at 0.13 um).
+* The NMOS paths are stacked, because an off NMOS across a connected
+* reservoir sits at zero gate drive.
+xup_p   resa  up_p   botp  vdda  sg13_lv_pmos w={wxp*1e-6} l=0.26u ng={ngxp} as={asxp} ad={adxp} ps={psxp} pd={pdxp}
+xdn_p   resa  dn_p   botn  vdda  sg13_lv_pmos w={wxp*1e-6} l=0.26u ng={ngxp} as={asxp} ad={adxp} ps={psxp} pd={pdxp}
 xup_n1  resb  up_n   mup_n vssa  sg13_lv_nmos w={wxn*1e-6} l=0.13u ng=1 as={axn} ad={axn} ps={pxn} pd={pxn}
 xup_n2  mup_n up_n   botn  vssa  sg13_lv_nmos w={wxn*1e-6} l=0.13u ng=1 as={axn} ad={axn} ps={pxn} pd={pxn}
-xdn_p1  resa  dn_p   mdn_p vdda  sg13_lv_pmos w={wxp*1e-6} l=0.13u ng=1 as={axp} ad={axp} ps={pxp} pd={pxp}
-xdn_p2  mdn_p dn_p   botn  vdda  sg13_lv_pmos w={wxp*1e-6} l=0.13u ng=1 as={axp} ad={axp} ps={pxp} pd={pxp}
 xdn_n1  resb  dn_n   mdn_n vssa  sg13_lv_nmos w={wxn*1e-6} l=0.13u ng=1 as={axn} ad={axn} ps={pxn} pd={pxn}
 xdn_n2  mdn_n dn_n   botp  vssa  sg13_lv_nmos w={wxn*1e-6} l=0.13u ng=1 as={axn} ad={axn} ps={pxn} pd={pxn}
 
 * ---------------------------------------------------------- crossbar drivers
-* up_p and dn_p pull low only once vcm_p is high, which opens the VCM
-* switches first. They float high for the few gate delays between a
-* request and vcm_p rising, which is their safe level. The shared foot
-* serves both, because up and dn are never high together.
+* up_p and dn_p pull low only once vcm_p is high and the boosted gate has
+* fallen (g_low high), so the VCM switches open first. They float high for
+* the few gate delays between a request and that point, which is their safe
+* level. The shared foot serves both, because up and dn are never high
+* together.
 xqu_p   up_p  up     vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
 xqu_n   up_p  up     foot  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
 xqd_p   dn_p  dn     vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
 xqd_n   dn_p  dn     foot  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
-xqf_n   foot  vcm_p  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xqf_n   foot  vcm_p  footg vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xqf_g   footg g_low  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
 xiu_p   up_n  up_p   vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
 xiu_n   up_n  up_p   vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
 xid_p   dn_n  dn_p   vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
@@ -84,6 +112,46 @@ xnv_n3  vcm_n up_n   vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln}
 xnv_n4  vcm_n dn_n   vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
 xiv_p   vcm_p vcm_n  vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
 xiv_n   vcm_p vcm_n  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+
+* ------------------------------------------------------------ boosted gate
+* When the bit returns to VCM, vcm_g first takes vrp through xbp, so the
+* NMOS and PMOS act as an ordinary transmission gate while the plate comes
+* back. Once d1 has fallen, a few ns later, xbp opens and the kick lifts
+* vcm_g. Every level is drawn from vrp rather than vdda, so the boosted gate
+* ends sampling between 1.18 V and 1.25 V at every supply and never passes
+* 1.30 V, which keeps it below 1.32 V from the bulk at fast_hot. The boost
+* needs a release to start, so the first conversion after power-up runs on
+* the ordinary transmission gate.
+*
+* The long device of the delay has its gate on vdda, so that the edge of
+* vcm_n cannot pull d1 below ground through its channel.
+xdl_p   d1    vcm_n  vdda  vdda  sg13_lv_pmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xdl_n   d1    vcm_n  dl_m  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xdl_r   dl_m  vdda   vssa  vssa  sg13_lv_nmos w=0.15u l=4u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u   $ with xdl_c sets the delay before the boost
+xdl_c   d1    vssa   cap_cmim w=4.5u l=4.5u   $ 31 fF
+xdb_p   d1b   d1     vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xdb_n   d1b   d1     vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xdc_p   d2    d1b    vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xdc_n   d2    d1b    vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+
+xgp_p1  g_pre vcm_n  vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xgp_p2  g_pre d1     vdda  vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xgp_n1  g_pre vcm_n  gp_m  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xgp_n2  gp_m  d1     vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xbp     vcm_g g_pre  vrp   vdda  sg13_lv_pmos w={wbp*1e-6} l=0.13u ng=1 as={abp} ad={abp} ps={pbp} pd={pbp}
+xbd     vcm_g vcm_p  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+
+* kick runs from vrp, so the boost tracks the precharge level
+xk_p1   kk    vcm_p  vrp   vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xk_p2   kick  d2     kk    vdda  sg13_lv_pmos w={wlp*1e-6} l=0.13u ng=1 as={alp} ad={alp} ps={plp} pd={plp}
+xk_n1   kick  vcm_p  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xk_n2   kick  d2     vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
+xboost  vcm_g kick   cap_cmim w={sboost} l={sboost}
+xbase   vcm_g vssa   cap_cmim w={sbase} l={sbase}
+
+* g_low rises only once vcm_g is well below the NMOS threshold
+xgl_p   g_low vcm_g  vdda  vdda  sg13_lv_pmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xgl_n   g_low vcm_g  vssa  vssa  sg13_lv_nmos w={wln*1e-6} l=0.13u ng=1 as={aln} ad={aln} ps={pln} pd={pln}
 
 * ---------------------------------------------------------- precharge driver
 * pre_p pulls low only while sample and vcm_n are both high, so precharge

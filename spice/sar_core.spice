@@ -17,7 +17,7 @@ xarray  topp topn
 + botn8 botn7 botn6 botn5 botn4 botn3 botn2 botn1 botn0
 + resa8 resa7 resa6 resa5 resa4 resa3 resa2 resa1 resa0
 + resb8 resb7 resb6 resb5 resb4 resb3 resb2 resb1 resb0
-+ vcm  cap_array
++ vcm vssa  cap_array
 
 * ---- bit slices
 xslice8  botp8 botn8 resa8 resb8  vrp vrn vcm  precharge up8 dn8  vdda vssa  bit_slice units=256
@@ -34,47 +34,51 @@ xslice0  botp0 botn0 resa0 resb0  vrp vrn vcm  precharge up0 dn0  vdda vssa  bit
 xcomp  topp topn  comp_clk  compp compn  vdda vssa  comparator
 
 * ---- estimated wiring
-* Top plates run across the array to the comparator and the switches,
-* about 300 um of Metal4 each.  Bottom plates and reservoir terminals run
-* from the slice row into the array, longer for the larger bits.
-cwtopp   topp  vssa  25f
-cwtopn   topn  vssa  25f
-cwbotp8  botp8  vssa  7.12f
-cwbotn8  botn8  vssa  7.12f
-cwbotp7  botp7  vssa  4.56f
-cwbotn7  botn7  vssa  4.56f
-cwbotp6  botp6  vssa  3.28f
-cwbotn6  botn6  vssa  3.28f
-cwbotp5  botp5  vssa  2.64f
-cwbotn5  botn5  vssa  2.64f
-cwbotp4  botp4  vssa  2.32f
-cwbotn4  botn4  vssa  2.32f
-cwbotp3  botp3  vssa  2.16f
-cwbotn3  botn3  vssa  2.16f
-cwbotp2  botp2  vssa  2.08f
-cwbotn2  botn2  vssa  2.08f
-cwbotp1  botp1  vssa  2.04f
-cwbotn1  botn1  vssa  2.04f
-cwbotp0  botp0  vssa  2.02f
-cwbotn0  botn0  vssa  2.02f
-cwresa8  resa8  vssa  4.56f
-cwresb8  resb8  vssa  4.56f
-cwresa7  resa7  vssa  3.28f
-cwresb7  resb7  vssa  3.28f
-cwresa6  resa6  vssa  2.64f
-cwresb6  resb6  vssa  2.64f
-cwresa5  resa5  vssa  2.32f
-cwresb5  resb5  vssa  2.32f
-cwresa4  resa4  vssa  2.16f
-cwresb4  resb4  vssa  2.16f
-cwresa3  resa3  vssa  2.08f
-cwresb3  resb3  vssa  2.08f
-cwresa2  resa2  vssa  2.04f
-cwresb2  resb2  vssa  2.04f
-cwresa1  resa1  vssa  2.02f
-cwresb1  resb1  vssa  2.02f
-cwresa0  resa0  vssa  2.01f
-cwresb0  resb0  vssa  2.01f
+* The array's own wiring comes from its extracted layout. What is left are
+* the links from its pins to the blocks beside it: about 50 um of TopMetal1
+* from each top plate to the comparator and switches, and about 15 um from
+* each bottom-plate and reservoir pin to its slice.
+cwtopp   topp   vssa  5f
+cwtopn   topn   vssa  5f
+cwbotp8  botp8  vssa  1f
+cwbotn8  botn8  vssa  1f
+cwresa8  resa8  vssa  1f
+cwresb8  resb8  vssa  1f
+cwbotp7  botp7  vssa  1f
+cwbotn7  botn7  vssa  1f
+cwresa7  resa7  vssa  1f
+cwresb7  resb7  vssa  1f
+cwbotp6  botp6  vssa  1f
+cwbotn6  botn6  vssa  1f
+cwresa6  resa6  vssa  1f
+cwresb6  resb6  vssa  1f
+cwbotp5  botp5  vssa  1f
+cwbotn5  botn5  vssa  1f
+cwresa5  resa5  vssa  1f
+cwresb5  resb5  vssa  1f
+cwbotp4  botp4  vssa  1f
+cwbotn4  botn4  vssa  1f
+cwresa4  resa4  vssa  1f
+cwresb4  resb4  vssa  1f
+cwbotp3  botp3  vssa  1f
+cwbotn3  botn3  vssa  1f
+cwresa3  resa3  vssa  1f
+cwresb3  resb3  vssa  1f
+cwbotp2  botp2  vssa  1f
+cwbotn2  botn2  vssa  1f
+cwresa2  resa2  vssa  1f
+cwresb2  resb2  vssa  1f
+cwbotp1  botp1  vssa  1f
+cwbotn1  botn1  vssa  1f
+cwresa1  resa1  vssa  1f
+cwresb1  resb1  vssa  1f
+cwbotp0  botp0  vssa  1f
+cwbotn0  botn0  vssa  1f
+cwresa0  resa0  vssa  1f
+cwresb0  resb0  vssa  1f
+
+* The reference and common-mode lines run along the slice row, about 400 um
+* each.
 cwvrp    vrp   vssa  40f
 cwvrn    vrn   vssa  40f
 cwvcm    vcm   vssa  40f

@@ -1,0 +1,81 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# adc_sine.py  --  coherent tone near Nyquist on the whole converter
+# ----------------------------------------------------------------------------
+import pathlib
+import sys
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+
+from dalreso import closed_form, converter, spectrum  # noqa: E402
+
+GAIN = 0.985
+LEVEL_DBFS = -0.5
+RECORD = 32
+CYCLES = 15
+RATE_HZ = 2e6
+
+# Counted conversions of each segment, run side by side; each segment also
+# simulates power-up and one discarded conversion.
+COUNTS = [4] * 8
+
+
+def segment_deck(header, netlist, vcm, amplitude, phase_deg, count, label):
+    """Power-up, one discarded conversion, then count counted ones."""
+    conversions, end = converter.conversion_starts([False] * (count + 1))
+    labels = ["%s_%d" % (label, n) for n in range(count)]
+    control = [converter.tran_line(end + 40e-9)]
+    for name, (start, length) in zip(labels, conversions[1:]):
+        control += converter.readout_lines(name, start + length + converter.CLOCK_S / 2)
+    sources = converter.tone_sources(amplitude, CYCLES / RECORD * RATE_HZ, phase_deg, vcm)
+    return converter.transient_deck(header, netlist, sources, "0",
+                                    converter.readout_saves(), control), labels
+
+
+def main():
+    run = converter.corner()
+    header, netlist, folder = run.header, run.netlist, run.folder
+    vdd, vref, vcm = run.vdd, run.vref, run.vcm
+
+    # ---- tone of the corner's full scale
+    sizes, cpu = converter.measure_capacitances(header, netlist, folder)
+    full_scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], GAIN, vref)
+    amplitude = full_scale * 10 ** (LEVEL_DBFS / 20)
+
+    # ---- segments side by side
+    # A segment whose first counted entry is entry n of the record starts its
+    # tone n conversions further on, so the record stays coherent.
+    if sum(COUNTS) != RECORD:
+        raise ValueError("segments count %d entries, not %d" % (sum(COUNTS), RECORD))
+    frequency = CYCLES / RECORD * RATE_HZ
+    jobs, labels, first = [], [], 0
+    for j, count in enumerate(COUNTS):
+        shift_s = first * converter.conversion_s(False)
+        phase_deg = (360.0 * frequency * shift_s) % 360.0
+        deck, names = segment_deck(header, netlist, vcm, amplitude, phase_deg, count, "r%d" % j)
+        jobs.append((deck, folder / ("segment%d" % j), "transient"))
+        labels.append(names)
+        first += count
+    results, cpu_tran, reruns = converter.run_segments(jobs)
+
+    codes = []
+    for j, (result, names) in enumerate(zip(results, labels)):
+        codes += converter.read_codes(result, names, vdd, "segment %d" % j)
+    if None in codes:
+        print("adc_sine: entry %d of the record has no valid code" % codes.index(None),
+              file=sys.stderr)
+        return 1
+    (folder / "codes.txt").write_text(" ".join(str(c) for c in codes) + "\n")
+
+    result = spectrum.figures(codes, CYCLES)
+    print("sndr_db = %.3f" % result["sndr_db"])
+    print("tone_dbfs = %.3f" % result["tone_dbfs"])
+    print("clipped_codes = %d" % result["clipped_codes"])
+    print("amplitude_v = %.4f" % amplitude)
+    print("reruns = %d" % reruns)
+    print("cpu_s = %.0f" % (cpu + cpu_tran))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(converter.bench_exit(main, "adc_sine"))
