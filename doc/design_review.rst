@@ -11,7 +11,8 @@ first transistor cut. The table below gives each failing case, its severity,
 the fix taken into the plan, and the test or run that covers it in this
 version. "Not built yet" means that the covering part stands in
 signoff/pending. Figures are from the schematic blocks with the drawn array
-extracted, in the runs named.
+extracted, in the whole .ci/run of 2026-12-23 on a fresh clone unless
+another run is named.
 
 .. list-table::
    :header-rows: 1
@@ -59,27 +60,29 @@ extracted, in the runs named.
      - Comparator noise budgeted at slow_cold gives 56.0 dB at 85 C.
      - serious
      - Noise at most 0.5 mV rms at fast_hot.
-     - comp_noise (.noise estimate) at every corner in blocks.toml, 119 uV
-       at fast_hot. Feeding it to the model is not built yet.
+     - comp_noise (.noise estimate) at fast_hot in blocks.toml, 119 uV;
+       at the crossings 124 uV at most (doc/corners.rst). Feeding it to the
+       model is not built yet.
    * - 6
      - In slow mode the off crossbar NMOS leaks a connected reservoir.
      - serious
      - Stacked off NMOS in the crossbar; droop term in the model.
-     - slice_slow at fast_hot, row slice_droop (0.038 LSB of 0.05); adc_speed
-       at fast_hot (row speed_shift). The model's droop term is not built
-       yet.
+     - slice_slow at fast_hot and at ff, 1.08 V, 85 C, row slice_droop
+       (0.042 LSB of 0.05 at both); adc_speed at fast_hot (row speed_shift,
+       0 LSB). The model's droop term is not built yet.
    * - 7
      - 0.2 nA into each top plate droops the sides apart by 0.81 mV.
      - minor
      - 0.12 nA a side, with a T-switch.
-     - boot_leak at every corner in blocks.toml, 0.076 nA at fast_hot.
+     - boot_leak at fast_hot in blocks.toml, 0.076 nA; the same at the
+       crossings (doc/corners.rst).
    * - 8
      - 17.2 pF recharges in 4.9 time constants, not 5.
      - minor
      - Residue below 0.25 LSB at slow_cold; G settled once C_T is measured.
      - adc_dc ends with the -0.85 and +0.85 pair and prints each reservoir
        after the sampling phase between them; row recharge_residue,
-       0.22 LSB at slow_cold.
+       0.221 LSB at slow_cold.
    * - 9
      - adc_sine was missing from the CPU budget.
      - minor
@@ -97,14 +100,16 @@ extracted, in the runs named.
      - minor
      - No bootstrap device sees more than 1.32 V between two terminals.
      - boot_stress scans every terminal pair of every device at every
-       corner. Still missed at fast_hot (1.362 V), after three recorded
-       attempts; listed in signoff/pending.
+       corner and at ff_wcs. Still missed at fast_hot (1.362 V) and ff_wcs
+       (1.359 V), after three recorded attempts; listed in signoff/pending.
    * - 12
      - Leakage came from a hot run at every corner.
      - minor
      - Leakage block runs at each corner.
-     - boot_leak and slice_slow run at each corner. The model that prints
-       the corner of each parameter is not built yet.
+     - boot_leak and slice_slow run at fast_hot, where leakage is highest,
+       and once at the crossings (doc/corners.rst). Leakage runs at each
+       corner, and the model that prints the corner of each parameter, are
+       not built yet.
    * - 13
      - A connected reservoir also charges its bit's bottom-plate
        capacitance, which the per-bit form and the sizing left out: major
@@ -115,25 +120,27 @@ extracted, in the runs named.
      - tests/test_bottom_plate.py (the two cases pass; the loaded form
        equals the nodal solution); adc_dc prints C_B,k at every corner and
        the sizing takes it (make array). The 28 and 14 fF budget is missed,
-       30.7 and 18.9 fF; listed in signoff/pending.
+       31.52 and 19.36 fF at fast_hot; listed in signoff/pending.
    * - 14
      - At slow_cold the bit-7 plates were 65 mV apart at connection, so
        codes at +/-0.85 of full scale landed 8 LSB off.
      - serious
      - Self-resetting comparator; VCM switches sized for 0.25 LSB C_T/C_k;
        the partly boosted gate as the fallback.
-     - code_error at every corner: 2, 2 and 1 LSB (adc_dc); slice_recovery
-       at slow_cold, 0.054 LSB.
+     - code_error at every corner: 3, 3 and 2 LSB at tt, slow_cold and
+       fast_hot (adc_dc), at the limit since the crossbar PMOS were
+       lengthened (doc/failures.rst 4.10); slice_recovery at slow_cold,
+       0.053 LSB.
    * - 15
      - The top-plate common mode climbed from 0.45 to 0.68 V and lifted the
        connected plates 0.11 V above the supply.
      - serious
      - The remedy of 14; no plate or reservoir terminal beyond a rail by more
        than 0.1 V.
-     - adc_dc prints the common mode at the firings (0.478 to 0.502 V) and
-       the plate range (up to 1.076 V at slow_cold, no longer above the
-       supply); row plate_rails. The plates still dip 0.146 V below ground
-       when the comparator fires; listed in signoff/pending.
+     - adc_dc prints the common mode at the firings (0.475 to 0.501 V) and
+       the plate range (up to 1.139 V at fast_hot, no longer above the
+       supply); row plate_rails. The plates still dip 0.1495 V below ground
+       at tt when the comparator fires; listed in signoff/pending.
    * - 16
      - At G = 0.97 the printed form lands up to 6 LSB from the closed-form
        code with 0.3 C_u a unit of load.
@@ -157,7 +164,7 @@ extracted, in the runs named.
      - A capacitive fraction of the boost.
      - The boosted gate is precharged from VRP and kicked by a fraction of
        it, at most 1.30 V; slice_fast scans every terminal pair at fast_hot
-       with the comparator firing (row slice_stress, 1.473 V, set by the
+       with the comparator firing (row slice_stress, 1.474 V, set by the
        plates' dip of 15, not by the boost); listed in signoff/pending.
    * - 19
      - CI took 38 to 48 minutes; adc_sine was one 35-minute run.
@@ -165,8 +172,11 @@ extracted, in the runs named.
      - No run over 15 minutes of wall time; records cut into segments;
        extraction measured and held to 8 minutes.
      - adc_dc, adc_speed and adc_sine run as segments side by side; Magic
-       extracts the array in about 1 s. The README's CPU and wall-time table
-       comes from a whole CI run.
+       extracts the bare unit array in about 1 s and the wired one in 14 s.
+       The whole .ci/run took 28.8 minutes;
+       adc_speed took 19.2 minutes, over the 15-minute aim, after one segment
+       ran again at trtol 1 (listed in signoff/pending). The README's CPU and
+       wall-time table comes from that run.
    * - 20
      - boot_settle converged only through ngspice's transient fallback of
        the operating point.

@@ -97,13 +97,20 @@ named.
 1.9 Timestep too small with trtol 7
    With xtrtol=7, two adc_dc segments (segment 1 at slow_cold, segment 2 at
    fast_hot) stopped at 1.83 us and 2.14 us with "Timestep too small ...
-   trouble with node vrp", and wrote no codes. Cause: the looser truncation
-   error estimate lets the step grow across a switching edge, and Newton
-   then fails at the reference node. More iterations a step (itl4=40)
-   stopped at the same instants. Fix: xtrtol=4; both segments then ran past
-   the failing instants (at 169 s of CPU a microsecond of simulated time, against
-   about 290 s at trtol 1 and 152 s at 7), and the tt codes are compared
-   with trtol 1 in doc/corners.rst.
+   trouble with node vrp", and wrote no codes. Probable cause, not shown:
+   the looser truncation error estimate lets the step grow across a
+   switching edge, and Newton then fails at the reference node. More
+   iterations a step (itl4=40) stopped at the same instants. Fix: xtrtol=4; both segments then ran past
+   the failing instants, but a later segment at fast_hot stopped at 4 as
+   well (2.80 us). Fix: xtrtol=3, which ran that segment through at 535 s
+   of CPU (a tt segment takes about 800 s at trtol 1) and gave the same eight adc_dc
+   codes at tt as trtol 1 (192 316 446 568 697 826 73 950, both segments
+   run by hand from the bench's own decks). In the CI run of 2026-12-23 one
+   slow segment of adc_speed still stopped at xtrtol 3 (4.15 us, node vrp).
+   The rerun at trtol 1 that dalreso/converter.py makes of a segment
+   stopped with too small a timestep (tests/test_rerun.py) completed it,
+   and took adc_speed to 19.2 minutes of wall time, listed in
+   signoff/pending.
 
 2. Comparator
 -------------
@@ -166,8 +173,9 @@ named.
 2.9 Kick of the firing on the floating plates (open)
    Each firing draws about 40 fC from the top plates (a 35 mV dip on 1.2 pF
    in comp_speed). Late in a conversion the top plates have little
-   capacitance to ground, so connected plates dip to -0.146 V at slow_cold
-   (adc_dc), against the 0.1 V rail margin. A 35 fF MIM from each input to
+   capacitance to ground, so connected plates dip to -0.1495 V at tt and
+   -0.1477 V at slow_cold (adc_dc, CI run of 2026-12-23), against the 0.1 V
+   rail margin. A 35 fF MIM from each input to
    the tail-enable node cut the dip in comp_speed from 35 to 16 mV at tt,
    but raised the energy to 0.49 pJ, widened the slow_cold offset shift over
    0.35 to 0.8 V to 0.82 mV, and made comp_speed stop at fast_hot with a
@@ -308,9 +316,14 @@ named.
    subthreshold leakage drains the connected reservoir. A precharge PMOS at
    twice the minimum length moved it to 0.065 LSB only; the crossbar PMOS
    at twice the minimum length gave 0.042. Fix: xup_p and xdn_p are drawn
-   at 0.26 um. Step settling at slow_cold moves from 0.09 to 0.15 LSB of
-   its 0.25 budget, and the slice's plate load at fast_hot from 4.8 to
-   5.2 fF.
+   at 0.26 um. With them, in the CI run of 2026-12-23, step settling at
+   slow_cold is 0.153 LSB of its 0.25 budget, the slice's plate load at
+   fast_hot 5.23 fF (about 4.8 fF before), and adc_dc's codes at tt and
+   slow_cold lie up to 1 LSB further out at both ends of the scale than
+   before, so code_error is 3 LSB there, at the limit (2 LSB before; 2 LSB
+   at fast_hot). The cause of that shift was not isolated: the measured
+   C_B,k grew by 0.1 to 0.6 fF, which the per-bit form takes and which
+   moves no step by more than 0.006 LSB.
 
 5. Drawn array
 --------------

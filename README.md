@@ -34,10 +34,10 @@ The signal path is shown below.
 | Block | File | Function |
 |---|---|---|
 | bootstrap_switch | spice/bootstrap_switch.spice | bootstrapped T-switch onto one top plate, middle node to VCM in hold |
-| comparator | spice/comparator.spice | NMOS StrongARM latch with SR output latch |
-| bit_slice | spice/bit_slice.spice | VCM switches, crossbar to the floating reservoir, precharge switches |
-| cap_array | spice/cap_array.spice | DAC capacitors of both sides, dummies and the nine reservoirs |
-| sar_core | spice/sar_core.spice | the blocks above with estimated wiring |
+| comparator | spice/comparator.spice | NMOS StrongARM latch with SR output latch, reset by its own done latch |
+| bit_slice | spice/bit_slice.spice | boosted VCM switches, crossbar to the floating reservoir, precharge switches |
+| cap_array | spice/cap_array.spice, layout/cap_array.tcl | DAC units of both sides, dummy ring and the nine reservoirs, one instance a unit; drawn in Magic |
+| sar_core | spice/sar_core.spice | the blocks above; the array's wiring comes from its extraction |
 | sar_adc | spice/sar_adc.spice | sar_core with the kit buffers between it and the logic |
 | sar_ctrl | rtl/sar_ctrl.sv | 16-cycle sequence, slow-mode divide, DOUT and DRDY |
 
@@ -57,44 +57,86 @@ The pins are listed in this table.
 
 ## 2. Results
 
-The table gives the figures of this version. Every figure is from a
-schematic simulation (sg13_lv MOS with junction areas, cap_cmim, estimated
-wire loads, kit standard cells at transistor level and sar_ctrl in Icarus
-through d_cosim). None is from an extracted layout or from the model, which
-are not built yet. The run that made each figure is named beside it.
+The table gives the figures of this version and names the bench that made
+each. All come from one whole run of .ci/run on a fresh clone on
+2026-12-23, called the CI run below, which ran `signoff run` on
+signoff/dalreso.toml, signoff/blocks.toml and signoff/cap_array.toml. Every
+figure is from transistor simulation of the schematic blocks (sg13_lv MOS
+with junction areas, kit standard cells at transistor level, sar_ctrl in
+Icarus through d_cosim) with the drawn cap_array as Magic extracts it
+(capacitance only), except the bootstrap and comparator block rows, which
+simulate no array. None is from the model, which is not built yet. The
+worst corner is the one in bold, where a row runs at more than one.
 
-The converter rows come from one whole run of .ci/run, that is
-`signoff run signoff/dalreso.toml` and `signoff run signoff/blocks.toml`, on
-the sources of this version.
-
-| Figure | Limit | tt | slow_cold | fast_hot | Run |
+| Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
-| SNDR, 32-point coherent tone at 937.5 kHz, -0.49 dBFS | 56 dB | 60.06 dB | | | adc_sine, schematic |
-| Code error against the closed form, 8 DC inputs | 3 LSB | 2 | 8 (unmet) | 2 | adc_dc, schematic |
-| Valid conversions of 8 | 8 | 8 | 8 | 8 | adc_dc, schematic |
-| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | 70 uW | 13.2 uW | 9.7 uW | 18.4 uW | adc_dc, schematic |
-| Interface cell power (logic supply) | reported | 3.0 uW | 2.4 uW | 4.1 uW | adc_dc, schematic |
-| Code shift between 2 MS/s and 250 kS/s, 4 inputs | 1 LSB | | | 0 | adc_speed, schematic |
-| Measured C_T | | 1169.6 fF | 1260.4 fF | 1062.1 fF | adc_dc, schematic |
-| Full scale, differential | | +/-0.935 V | +/-0.947 V | +/-0.935 V | adc_dc, schematic |
-| Comparator offset sigma, 40 samples | 3 mV | 1.93 mV | | | comp_offset, schematic |
-| Comparator decision, 0.25 LSB | 10 ns | | 3.88 ns | | comp_speed, schematic |
-| Comparator noise (.noise estimate) | 0.5 mV rms | | | 0.185 mV rms | comp_noise, schematic |
-| Bootstrap worst terminal pair | 1.32 V | | | 1.362 V (unmet) | boot_stress, schematic |
-| Bootstrap hold leakage | 0.12 nA | | | 0.076 nA | boot_leak, schematic |
-| Bootstrap tracking error after a full-scale step | 0.175 mV | | 0.0001 mV | | boot_settle, schematic |
+| SNDR, 32-point coherent tone at 937.5 kHz, -0.21 dBFS | at least 56 dB | 60.65 dB | | | adc_sine |
+| Code error against the closed form, 8 DC inputs | at most 3 LSB | **3** | **3** | 2 | adc_dc |
+| Valid conversions of 8 | 8 | 8 | 8 | 8 | adc_dc |
+| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | at most 70 uW | 11.75 uW | 9.80 uW | 16.56 uW | adc_dc |
+| Interface cell power (logic supply), reported | | 2.57 uW | 2.08 uW | 3.54 uW | adc_dc |
+| Code shift between 2 MS/s and 250 kS/s, 4 inputs | at most 1 LSB | | | 0 | adc_speed |
+| Comparator offset sigma, 40 samples | at most 3 mV | 0.920 mV | 0.909 mV | **0.948 mV** | comp_offset |
+| Comparator offset shift over 0.45 to 0.55 V common mode, worst sample | at most 0.44 mV (plan) | 0.047 mV | | | comp_offset |
+| Bottom plate or reservoir beyond a rail | at most 0.1 V (plan) | **0.150 V (unmet)** | 0.148 V (unmet) | 0.143 V (unmet) | adc_dc |
+| Reservoir shortfall after refilling, as step error | at most 0.25 LSB (plan) | 0.154 | **0.221** | 0.107 | adc_dc |
+| Bottom-plate load, 256-unit bit | at most 28 fF (plan) | 31.27 fF (unmet) | 31.31 fF (unmet) | **31.52 fF (unmet)** | adc_dc |
+| Bottom-plate load, 128-unit bit | at most 14 fF (plan) | 19.23 fF (unmet) | 19.25 fF (unmet) | **19.36 fF (unmet)** | adc_dc |
+| Measured C_T | | 1396.5 fF | 1496.4 fF | 1298.2 fF | adc_dc |
+| Full scale, differential | | +/-0.865 V | +/-0.874 V | +/-0.853 V | adc_dc |
+| Top-plate common mode at the firings | | 0.475 to 0.500 V | 0.475 to 0.501 V | 0.477 to 0.500 V | adc_dc |
 
-The tone record has no code at 0 or 1023.
+Rows marked plan hold budgets of the plan in the project's own rows; the
+others hold the specification's limits, the comparator offset at slow_cold
+and fast_hot by a row of the project's own with the same limit, and the
+interface power is reported. adc_dc's codes at tt are 192 316 446
+568 697 826 73 950 for the closed-form codes 194 317 445 568 696 824 76
+947. The tone record has no code at 0 or 1023.
 
-Rows not met yet, and parts not built yet, are listed in signoff/pending,
-which CI prints.
+The block rows of signoff/blocks.toml, from the same run, are these.
+
+| Figure | Budget | Worst | At | Bench |
+|---|---|---|---|---|
+| Bootstrap worst terminal pair, full-scale input | at most 1.32 V | 1.362 V (unmet) | fast_hot; 1.359 V at ff_wcs | boot_stress |
+| Bootstrap hold leakage | at most 0.12 nA | 0.076 nA | fast_hot | boot_leak |
+| Bootstrap tracking error after a full-scale step | at most 0.175 mV | 0.00007 mV | slow_cold | boot_settle |
+| Comparator decision, 0.25 LSB, over the common-mode list | at most 10 ns | 6.22 ns | slow_cold | comp_speed |
+| Comparator firings a clock, fast and slow sequence | exactly 1 | 1 | every corner | comp_speed |
+| Comparator output edges near the sampling edge | 0 | 0 | every corner | comp_speed |
+| Comparator energy a decision | at most 0.5 pJ | 0.378 pJ | tt | comp_speed |
+| Comparator noise (.noise estimate) | at most 0.5 mV rms | 0.119 mV rms | fast_hot | comp_noise |
+| Unit capacitor sigma/mean, 40 samples | at most 0.87 % | 0.719 % | slow_cold | cap_match |
+| 256-unit capacitor sigma/mean, 40 samples (stretch) | at most 0.054 % | 0.060 % (missed) | slow_cold | cap_match |
+| DAC step settled 12 ns after the step | at most 0.25 LSB | 0.153 LSB | slow_cold | slice_slow |
+| Break-before-make gap | at least 0 ns | 0.130 ns | fast_hot | slice_switch |
+| Reservoir droop over a slow conversion | at most 0.05 LSB | 0.042 LSB | ff_low_hot; 0.041 at fast_hot | slice_slow |
+| Plate recovery after the comparator's kick | at most 0.25 LSB | 0.053 LSB | slow_cold | slice_fast |
+| Slice worst terminal pair, comparator firing | at most 1.32 V | 1.474 V (unmet) | fast_hot; 1.473 V at ff_wcs | slice_fast |
+| Slice's own share of the 256-unit plate load (stretch) | at most 10 fF | 5.23 fF | fast_hot | slice_load |
+| Major-carry error of the extracted weights | within 0.25 LSB | -0.16 LSB | every corner | array_ac |
+| Array area, DAC, dummy ring and reservoirs | at most 55,200 um2 | 53,607 um2 | | cap_array layout |
+
+ff_low_hot (MOS ff, 1.08 V, 85 C, passives bcs) and ff_wcs (MOS ff,
+1.32 V, 85 C, passives wcs) are crossings of the ranges kept as corners of
+the rows that bind there; doc/corners.rst gives every block bench at the
+crossings. cap_array.toml ends in SIGNOFF PASS: zero DRC errors in the
+kit's KLayout deck, an LVS match, the extraction, the area and carry rows,
+and its planted fault caught. blocks.toml and dalreso.toml end in SIGNOFF
+OPEN: all that failed stands in signoff/pending, which CI prints. That list
+also holds the parts not built yet (the model, the logic bench and the
+flow).
+
+![cap_array](doc/cap_array.png)
+
+The layout plot is drawn by `make layout-png` from the GDS that
+layout/cap_array.tcl writes (`make layout`).
 
 ## 3. Use
 
 Two commands set the converter up. The first builds the logic and runs the
 whole converter at the typical corner, printing its codes, the closed-form
-codes, the code error, the analog power and the measured C_T. The second runs
-every test and the sign-off as CI does.
+codes, the code error, the analog power and the measured capacitances. The
+second runs every test and the sign-off as CI does.
 
 ```
 make typical
@@ -102,54 +144,92 @@ make typical
 ```
 
 The sign-off is the `signoff` command, a tool that the project needs and
-does not contain. It judges every row of signoff/dalreso.toml and
-signoff/blocks.toml at the corners the rows name. Only a last line of
-SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed stands in
-signoff/pending. ngspice, Icarus Verilog, make and the IHP SG13G2 kit under
+does not contain. It judges every row of the configurations in signoff/ at
+the corners the rows name. Only a last line of SIGNOFF PASS is signed off;
+SIGNOFF OPEN means that all that failed stands in signoff/pending. ngspice,
+Icarus Verilog, Magic, netgen, KLayout, make and the IHP SG13G2 kit under
 $PDK_ROOT are needed as well. .ci/run installs pytest and numpy from PyPI.
 
-Other make targets are `array` (writes the reservoir sizes into
-cap_array), `tone` (writes the test tone of adc_sine from the typical C_T),
-`test` (pytest) and `signoff`.
+Other make targets are `array` (writes the reservoir sizes and the unit
+instances into cap_array and the size table of the layout script),
+`layout`, `layout-png`, `test` (pytest) and `signoff`.
+`python3 bench/crossings.py BENCH...` runs block benches at the crossings
+outside CI (doc/corners.rst).
 
 ## 4. Sizing
 
-The unit capacitor is one 1.15 um square cap_cmim (2.168 fF at the typical
-corner). Each reservoir ratio beta_k is sized bit by bit so that every bit
-has the same gain G, by dalreso/closed_form.py, and `make array` writes the
-sizes into the generated part of cap_array. G is 0.985. The top-plate
-parasitic was first taken as 50 C_u. The block run of the assembled top plate
-at tt measures C_T = 1169.6 fF, that is 539.6 C_u, or 26.6 C_u of parasitic
-beside the 513 units, and the reservoirs are now sized for 27 C_u. G = 0.985
-is kept. At that gain the printed closed form stays within 2 LSB of the
-array, and at slow_cold every reservoir ends the last sampling phase of the
-adc_dc run within 0.21 mV (0.12 LSB) of the 1.0 V reference, below the
-0.25 LSB criterion, so the smaller reservoirs of G = 0.98 are not needed.
+The unit capacitor is one 1.15 um square cap_cmim. On the extracted array
+C_8/256 is 2.324 fF at tt, TopMetal1 coupling included. Each reservoir
+ratio beta_k is sized bit by bit so that every bit has the same gain
+G = 0.985, in the closed form with each bit's bottom-plate load C_B,k
+(dalreso/closed_form.py), and `make array` writes the sizes. The sizing
+takes the drawn array as the block runs of adc_dc measure it at tt: 89 C_u
+of top-plate parasitic beside the 512 units of a side, and the loads of the
+Makefile. The loads measured now are 0.1 to 0.6 fF higher, since the
+crossbar PMOS were lengthened (doc/failures.rst 4.10), which moves no
+bit's step by more than 0.006 LSB in the per-bit form.
 
 The full scale is +/-G (512 C_u/C_T)(VRP - VRN) with the corner's measured
-C_T. It is +/-0.935 V at tt, +/-0.947 V at slow_cold and +/-0.935 V at
-fast_hot (adc_dc, schematic).
+C_T and unit: +/-0.865 V at tt, +/-0.874 V at slow_cold and +/-0.853 V at
+fast_hot. With the measured C_B,k the printed closed form stays within
+1 LSB of the per-bit form at the adc_dc inputs at every corner
+(tests/test_forms.py on the capacitances of the CI run).
 
 ## 5. Benches and CPU time
 
-Each bench runs ngspice on one thread. The CPU times below were measured on
-this machine in the whole run of .ci/run named in section 2, on 8 cores,
-which took 38 minutes of wall time.
+Each ngspice runs on one thread in a folder of its own. adc_dc, adc_speed
+and adc_sine run their records as segments side by side, each from
+power-up with one discarded conversion: adc_dc in three segments,
+adc_speed in one fast segment and four slow ones, adc_sine in eight
+segments of four counted conversions with the tone's phase carried. They
+simulate at reltol 1e-4 with xtrtol=3 (bench/converter.inc), which gave the
+same eight adc_dc codes at tt as trtol 1; a segment that stops with too
+small a timestep runs again at trtol 1 (doc/failures.rst 1.9).
 
-| Bench | Kind | Rows | CPU time |
-|---|---|---|---|
-| comp_offset | deck, 40 mismatch samples at tt | comparator_offset | about 9 min in all (185 s of wall time on 3 cores, not timed in CI) |
-| adc_dc | command: C_T block runs, then 5.9 us of transient | code_error, conversions, analog_power | 605 s at tt, 660 s at slow_cold, 616 s at fast_hot |
-| adc_speed | command: 4 fast and 4 slow conversions, 23 us of transient | speed_shift | 1354 s at fast_hot |
-| adc_sine | deck with a post script, 17 us of transient | sine_typical | about 35 min at tt (read from the process table; the deck prints no CPU time) |
-| boot_stress, boot_settle, boot_leak, comp_speed, comp_noise | decks | blocks.toml rows | under 20 s each |
+The times below are from the CI run, on 8 cores. The whole .ci/run took
+28.8 minutes of wall time and 185 minutes of user CPU time as the shell's
+`time` counts it. CPU time is what the
+command benches print (all their ngspice runs); a deck bench is one ngspice
+run, whose CPU time is close to its wall time, which the table gives.
 
-CI therefore takes about 40 minutes on 8 cores, over the 30 minutes aimed at,
-because adc_sine and adc_speed are single long transients.
+| Bench | Kind | Corner | Wall time | CPU time |
+|---|---|---|---|---|
+| adc_dc | command: 3 capacitance runs, 3 segments | tt, slow_cold, fast_hot | 451, 470, 456 s | 1056, 1075, 1039 s |
+| adc_speed | command: 3 capacitance runs, 5 segments | fast_hot | 1149 s (one segment ran again at trtol 1) | 2481 s |
+| adc_sine | command: 3 capacitance runs, 8 segments | tt | 809 s | 3794 s |
+| comp_offset | deck, 40 samples a corner | tt, slow_cold, fast_hot | at most 10, 18, 17 s a sample; 375, 637, 403 s in all | |
+| comp_speed | deck | tt, slow_cold, fast_hot | 52, 53, 70 s | |
+| boot_stress | deck | each of four corners | 18 to 19 s | |
+| boot_leak, boot_settle, comp_noise | decks | their corners | 21, 10, 3 s | |
+| slice_fast, slice_slow | decks | their corners | 34 to 50 s | |
+| slice_switch, slice_load | decks | three corners | 6 to 13 s | |
+| cap_match | deck, 40 samples a corner | three corners | 1 s a sample | |
+| array_ac | deck | three corners | 1 s | |
+| cap_array extraction, DRC, LVS | signoff | | 13 to 14 s each | |
 
+The configurations run side by side: dalreso with three runs at a time,
+blocks with two and cap_array with one (Makefile). adc_speed's 19.2
+minutes pass the 15-minute aim for one run, and stand in signoff/pending.
+Magic extracted the bare unit array (both sides' DAC units and the dummy
+ring, every piece labelled, no wiring; `CAP_ARRAY_BARE=1` in
+layout/cap_array.tcl) in about 1 s, and the wired array in 14 s in the CI
+run, against the plan's 8 minutes.
 
-## 6. Documents
+## 6. Open items
+
+signoff/pending lists every row and part still open, with its best figure.
+In short: the bottom-plate dip below ground when the comparator fires
+(plate_rails), the bottom-plate load of the two largest bits, the terminal
+stress of the bootstrap switch and of the slice at fast_hot and ff_wcs,
+adc_speed's wall time, and the parts not built yet: the real-number model
+and the rows that it makes (sndr, dnl_fast, dnl_slow, model_agreement),
+the logic bench, the reset test and the flow with its rows, and the last
+two planted faults. code_error meets its limit at tt and slow_cold with no
+margin (3 LSB of 3).
+
+## 7. Documents
 
 doc/design_review.rst holds the review of the plan and what covers each
 finding. doc/failures.rst holds each design failure met, with its cause and
-fix.
+fix. doc/corners.rst holds the block benches at the crossings of the
+ranges.
