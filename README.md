@@ -66,7 +66,11 @@ with junction areas, kit standard cells at transistor level, sar_ctrl in
 Icarus through d_cosim) with the drawn cap_array as Magic extracts it
 (capacitance only), except the bootstrap and comparator block rows, which
 simulate no array. None is from the model, which is not built yet. The
-worst corner is the one in bold, where a row runs at more than one.
+worst corner is the one in bold, where a row runs at more than one. A
+second whole run of .ci/run on a fresh clone of the final sources, the same
+day, gave the same figures, and judged the offset shift at slow_cold and
+fast_hot as well, which the first judged at tt alone; those two figures are
+from the second run.
 
 | Figure | Limit | tt | slow_cold | fast_hot | Bench |
 |---|---|---|---|---|---|
@@ -77,7 +81,7 @@ worst corner is the one in bold, where a row runs at more than one.
 | Interface cell power (logic supply), reported | | 2.57 uW | 2.08 uW | 3.54 uW | adc_dc |
 | Code shift between 2 MS/s and 250 kS/s, 4 inputs | at most 1 LSB | | | 0 | adc_speed |
 | Comparator offset sigma, 40 samples | at most 3 mV | 0.920 mV | 0.909 mV | **0.948 mV** | comp_offset |
-| Comparator offset shift over 0.45 to 0.55 V common mode, worst sample | at most 0.44 mV (plan) | 0.047 mV | | | comp_offset |
+| Comparator offset shift over 0.45 to 0.55 V common mode, worst sample | at most 0.44 mV (plan) | 0.047 mV | **0.078 mV** | 0.047 mV | comp_offset |
 | Bottom plate or reservoir beyond a rail | at most 0.1 V (plan) | **0.150 V (unmet)** | 0.148 V (unmet) | 0.143 V (unmet) | adc_dc |
 | Reservoir shortfall after refilling, as step error | at most 0.25 LSB (plan) | 0.154 | **0.221** | 0.107 | adc_dc |
 | Bottom-plate load, 256-unit bit | at most 28 fF (plan) | 31.27 fF (unmet) | 31.31 fF (unmet) | **31.52 fF (unmet)** | adc_dc |
@@ -188,7 +192,8 @@ small a timestep runs again at trtol 1 (doc/failures.rst 1.9).
 
 The times below are from the CI run, on 8 cores. The whole .ci/run took
 28.8 minutes of wall time and 185 minutes of user CPU time as the shell's
-`time` counts it. CPU time is what the
+`time` counts it; the second run took 29.3 minutes, with adc_speed at
+1187 s (again one segment run twice) and adc_sine at 866 s. CPU time is what the
 command benches print (all their ngspice runs); a deck bench is one ngspice
 run, whose CPU time is close to its wall time, which the table gives.
 
