@@ -4,23 +4,24 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
-# Array sizing: gain of every bit, then the drawn array as the block runs of
-# adc_dc measure it at tt on its extraction: the weight of one unit (C_8/256,
+# Array sizing at the gain of dalreso/closed_form.py, from the drawn array as
+# the block runs of adc_dc measure it at tt on its extraction: the weight of
+# one unit (C_8/256,
 # TopMetal1 coupling included) in fF, the top-plate parasitic beside the 512
 # units of a side in those units, and each bit's bottom-plate load in fF,
 # MSB first. The loads were measured before the crossbar PMOS were drawn at
 # 0.26 um; they now measure 0.1 to 0.6 fF more, which moves no bit's step
 # by more than 0.006 LSB in the per-bit form, so the array was not resized.
-GAIN      = 0.985
 UNIT      = 2.3236
 PARASITIC = 89.0
 LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 
 RTL_SIM = build/rtl/sar_ctrl
+MODEL_SOURCES = rtl/sar_ctrl.sv model/dalreso_adc.sv model/model_tb.sv
 
-.PHONY: all rtl array layout layout-png test typical signoff pending clean
+.PHONY: all rtl model logic flow array layout layout-png plots test typical signoff pending clean
 
-all: rtl test
+all: rtl model test
 
 # ---- logic, compiled for d_cosim
 rtl: $(RTL_SIM)
@@ -29,10 +30,30 @@ $(RTL_SIM): rtl/sar_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# ---- real-number model in both simulators
+model: build/model/verilator/model_tb build/model/model_tb.vvp
+
+build/model/verilator/model_tb: $(MODEL_SOURCES)
+	mkdir -p build/model
+	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+	  -Mdir build/model/verilator -o model_tb $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
+	  || { cat build/model/verilator.log; exit 1; }
+
+build/model/model_tb.vvp: $(MODEL_SOURCES)
+	mkdir -p build/model
+	iverilog -g2012 -o $@ $(MODEL_SOURCES)
+
+# ---- logic bench, reset test and the stock OpenROAD flow, as signoff runs them
+logic:
+	$(PYTHON) bench/logic.py
+
+flow:
+	$(PYTHON) flow/run.py
+
 # ---- generated parts
 # Reservoir sizes into the array schematic
 array:
-	$(PYTHON) -m dalreso.array --gain $(GAIN) --unit $(UNIT) --parasitic $(PARASITIC) \
+	$(PYTHON) -m dalreso.array --unit $(UNIT) --parasitic $(PARASITIC) \
 	  --loads $(LOADS) --write spice/cap_array.spice
 
 # The drawn array, from the tables that make array writes
@@ -47,6 +68,13 @@ layout:
 layout-png: layout
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/cap_array_png.py \
 	  -rd gds=build/cap_array/cap_array.gds -rd png=doc/cap_array.png
+
+# ---- datasheet plots from a run of signoff/dalreso.toml
+RUNS ?= build/signoff/dalreso
+
+plots:
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check matplotlib
+	$(PYTHON) -m dalreso.plots --runs $(RUNS) --out doc
 
 # ---- tests
 test:
@@ -67,7 +95,7 @@ JOBS_dalreso   = 3
 JOBS_blocks    = 2
 JOBS_cap_array = 1
 
-signoff: rtl layout
+signoff: rtl model layout
 	@mkdir -p build/logs; status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -2,14 +2,13 @@
 # ----------------------------------------------------------------------------
 # adc_dc.py  --  DC codes of the whole converter against the closed form
 # ----------------------------------------------------------------------------
+import os
 import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dalreso import closed_form, converter, ngspice  # noqa: E402
-
-GAIN = 0.985
+from dalreso import converter, model, ngspice  # noqa: E402
 
 DECIDING = range(6, 16)
 PLATES = (["botp%d" % k for k in converter.BITS] + ["botn%d" % k for k in converter.BITS]
@@ -21,8 +20,9 @@ PLATES = (["botp%d" % k for k in converter.BITS] + ["botn%d" % k for k in conver
 SEGMENTS = [range(0, 3), range(3, 6), range(6, 8)]
 
 
-def segment_deck(header, netlist, vcm, inputs):
-    """Deck of one segment and the names of its measures."""
+def segment_deck(header, netlist, vcm, inputs, waveforms=False):
+    """Deck of one segment and the names of its measures; waveforms writes
+    the top plates and two reservoirs for the datasheet's plot."""
     conversions, end = converter.conversion_starts([False] * (len(inputs) + 1))
     counted_from = conversions[1][0]
     sample_end = conversions[-1][0] + converter.SAMPLE_CYCLES * converter.CLOCK_S - 1e-9
@@ -59,28 +59,46 @@ def segment_deck(header, netlist, vcm, inputs):
         labels.append("c%d" % n)
         control += converter.readout_lines(labels[-1], start + length + converter.CLOCK_S / 2)
 
+    if waveforms:
+        control.append("wrdata waveforms.txt v(xadc.xcore.topp) v(xadc.xcore.topn)"
+                       " v(xadc.xcore.resa8) v(xadc.xcore.resb8)"
+                       " v(xadc.xcore.resa4) v(xadc.xcore.resb4)")
+
     sources = converter.step_sources([0.0] + inputs, conversions, vcm)
     deck = converter.transient_deck(header, netlist, sources, "0", saves, control)
     return deck, labels, firings
 
 
 def main():
-    run = converter.corner()
+    run, sizes, full_scale, cpu = converter.prepare()
     header, netlist, folder = run.header, run.netlist, run.folder
     vdd, vref, vcm = run.vdd, run.vref, run.vcm
-
-    # ---- capacitances of this corner
-    sizes, cpu = converter.measure_capacitances(header, netlist, folder)
-    full_scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], GAIN, vref)
     inputs, expected = converter.dc_inputs(sizes, converter.DC_FRACTIONS, vref)
 
-    # ---- segments side by side
+    # ---- segments side by side, with the model's block runs beside them
     jobs, names = [], []
     for n, picks in enumerate(SEGMENTS, 1):
-        deck, labels, firings = segment_deck(header, netlist, vcm, [inputs[i] for i in picks])
+        deck, labels, firings = segment_deck(header, netlist, vcm, [inputs[i] for i in picks],
+                                             waveforms=n == 1)
         jobs.append((deck, folder / ("segment%d" % n), "transient"))
         names.append((labels, firings))
-    results, cpu_tran, reruns = converter.run_segments(jobs)
+    blocks = model.block_jobs(run, noise=False)
+    measures, cpu_tran, reruns = converter.run_segments(jobs + blocks)
+    results = measures[:len(jobs)]
+
+    # ---- the model on the same inputs, noise off as in the transistor runs
+    rows = model.parameters(run, sizes, dict(zip([name for _, _, name in blocks],
+                                                 measures[len(jobs):])),
+                            os.environ["SIGNOFF_CORNER"], noise=False)
+    params = folder / "model_parameters.txt"
+    model.write_parameters(params, rows)
+    model_codes, cpu_model = [], 0.0
+    for n, picks in enumerate(SEGMENTS, 1):
+        stimulus = model.steps_input(model.dc_schedule([inputs[i] for i in picks]))
+        codes, seconds = model.run(folder / "model", "segment%d" % n, params, stimulus,
+                                   len(picks), seed=1)
+        model_codes += codes
+        cpu_model += seconds
 
     codes, common, high, low, analog, interface = [], [], [], [], [], []
     for n, (result, (labels, firings)) in enumerate(zip(results, names), 1):
@@ -105,6 +123,10 @@ def main():
         print("adc_dc: no valid conversion", file=sys.stderr)
         return 1
     print("code_error_lsb = %d" % converter.code_error(*zip(*valid)))
+    compared = [(c, m) for c, m in zip(codes, model_codes) if c is not None]
+    for n, code in enumerate(model_codes, 1):
+        print("model_code_%d = %d" % (n, code))
+    print("model_diff_lsb = %.3f" % (sum(abs(c - m) for c, m in compared) / len(compared)))
     print("valid_conversions = %d" % len(valid))
     print("analog_power_uw = %.3f" % (sum(analog) / len(analog) * 1e6))
     print("interface_power_uw = %.3f" % (sum(interface) / len(interface) * 1e6))
@@ -128,7 +150,7 @@ def main():
     print("plate_low_v = %.4f" % min(low))
     print("rail_excursion_v = %.4f" % max(max(high) - vdd, -min(low), 0.0))
     print("reruns = %d" % reruns)
-    print("cpu_s = %.0f" % (cpu + cpu_tran))
+    print("cpu_s = %.0f" % (cpu + cpu_tran + cpu_model))
     return 0
 
 

@@ -7,9 +7,8 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dalreso import closed_form, converter, spectrum  # noqa: E402
+from dalreso import converter, spectrum  # noqa: E402
 
-GAIN = 0.985
 LEVEL_DBFS = -0.5
 RECORD = 32
 CYCLES = 15
@@ -20,26 +19,9 @@ RATE_HZ = 2e6
 COUNTS = [4] * 8
 
 
-def segment_deck(header, netlist, vcm, amplitude, phase_deg, count, label):
-    """Power-up, one discarded conversion, then count counted ones."""
-    conversions, end = converter.conversion_starts([False] * (count + 1))
-    labels = ["%s_%d" % (label, n) for n in range(count)]
-    control = [converter.tran_line(end + 40e-9)]
-    for name, (start, length) in zip(labels, conversions[1:]):
-        control += converter.readout_lines(name, start + length + converter.CLOCK_S / 2)
-    sources = converter.tone_sources(amplitude, CYCLES / RECORD * RATE_HZ, phase_deg, vcm)
-    return converter.transient_deck(header, netlist, sources, "0",
-                                    converter.readout_saves(), control), labels
-
-
 def main():
-    run = converter.corner()
-    header, netlist, folder = run.header, run.netlist, run.folder
-    vdd, vref, vcm = run.vdd, run.vref, run.vcm
-
     # ---- tone of the corner's full scale
-    sizes, cpu = converter.measure_capacitances(header, netlist, folder)
-    full_scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], GAIN, vref)
+    run, sizes, full_scale, cpu = converter.prepare()
     amplitude = full_scale * 10 ** (LEVEL_DBFS / 20)
 
     # ---- segments side by side
@@ -52,20 +34,22 @@ def main():
     for j, count in enumerate(COUNTS):
         shift_s = first * converter.conversion_s(False)
         phase_deg = (360.0 * frequency * shift_s) % 360.0
-        deck, names = segment_deck(header, netlist, vcm, amplitude, phase_deg, count, "r%d" % j)
-        jobs.append((deck, folder / ("segment%d" % j), "transient"))
+        tone = converter.tone_sources(amplitude, frequency, phase_deg, run.vcm)
+        deck, names = converter.readout_deck(run, [False] * (count + 1), lambda _: tone, "0",
+                                             "r%d_" % j)
+        jobs.append((deck, run.folder / ("segment%d" % j), "transient"))
         labels.append(names)
         first += count
     results, cpu_tran, reruns = converter.run_segments(jobs)
 
     codes = []
     for j, (result, names) in enumerate(zip(results, labels)):
-        codes += converter.read_codes(result, names, vdd, "segment %d" % j)
+        codes += converter.read_codes(result, names, run.vdd, "segment %d" % j)
     if None in codes:
         print("adc_sine: entry %d of the record has no valid code" % codes.index(None),
               file=sys.stderr)
         return 1
-    (folder / "codes.txt").write_text(" ".join(str(c) for c in codes) + "\n")
+    (run.folder / "codes.txt").write_text(" ".join(str(c) for c in codes) + "\n")
 
     result = spectrum.figures(codes, CYCLES)
     print("sndr_db = %.3f" % result["sndr_db"])

@@ -96,33 +96,43 @@ run
 * ---- leakage into each top plate
 let bad = 1e30
 let leak = vector(9)
+let signed = vector(9)
 let current = bad
 meas tran current avg i(vout05_05) from=700n to=890n
 let leak[0] = abs(current)
+let signed[0] = current
 let current = bad
 meas tran current avg i(vout05_50) from=700n to=890n
 let leak[1] = abs(current)
+let signed[1] = current
 let current = bad
 meas tran current avg i(vout05_95) from=700n to=890n
 let leak[2] = abs(current)
+let signed[2] = current
 let current = bad
 meas tran current avg i(vout50_05) from=700n to=890n
 let leak[3] = abs(current)
+let signed[3] = current
 let current = bad
 meas tran current avg i(vout50_50) from=700n to=890n
 let leak[4] = abs(current)
+let signed[4] = current
 let current = bad
 meas tran current avg i(vout50_95) from=700n to=890n
 let leak[5] = abs(current)
+let signed[5] = current
 let current = bad
 meas tran current avg i(vout95_05) from=700n to=890n
 let leak[6] = abs(current)
+let signed[6] = current
 let current = bad
 meas tran current avg i(vout95_50) from=700n to=890n
 let leak[7] = abs(current)
+let signed[7] = current
 let current = bad
 meas tran current avg i(vout95_95) from=700n to=890n
 let leak[8] = abs(current)
+let signed[8] = current
 
 * ---- current during the 20 mV ramp
 let ramp = bad
@@ -138,6 +148,13 @@ if worst < 1e29 & abs(ramp) < 1e29 & abs(base) < 1e29
   echo "leak_na = $&leak_na"
   echo "droop_mv = $&droop_mv"
   echo "c_off_ff = $&capacitance"
+  * signed, into the top plate, for the real-number model
+  let k = 0
+  foreach case in05_out05 in05_out50 in05_out95 in50_out05 in50_out50 in50_out95 in95_out05 in95_out50 in95_out95
+    let current_na = 1e9*signed[k]
+    echo "leak_$case = $&current_na"
+    let k = k + 1
+  end
   let k = 0
   foreach case in05_out05 in05_out50 in05_out95 in50_out05 in50_out50 in50_out95 in95_out05 in95_out50 in95_out95
     if leak[k] = worst

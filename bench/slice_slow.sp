@@ -170,6 +170,11 @@ if measured lt 1e29
   let step_256_mv = 1e3*abs(b8)
   print settle_lsb settle_256_lsb settle_128_lsb step_256_mv
   print droop_lsb droop_256_lsb droop_128_lsb
+  * share of each reservoir's voltage lost over hold, for the real-number model
+  let droop_share_256 = abs(t8 - f8)/abs(f8)
+  let droop_share_128 = abs(t7 - f7)/abs(f7)
+  let hold_us = 1e6*hold
+  print droop_share_256 droop_share_128 hold_us
 else
   echo "slice_slow: a measure failed"
   quit 1

@@ -4,7 +4,7 @@
 """Write the generated part of spice/cap_array.spice and the tables of
 layout/cap_array.tcl from the sizing of closed_form.design."""
 
-from .closed_form import SWITCHED, UNITS, UNIT_SIDE_UM, design, mim_capacitance, snap, steps
+from .closed_form import GAIN, SWITCHED, UNITS, UNIT_SIDE_UM, design, mim_capacitance, snap, steps
 
 # ============================================================================
 # Floorplan of the DAC
@@ -202,7 +202,7 @@ def write_tcl(path, sizes):
 def main(argv=None):
     import argparse
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--gain", type=float, default=0.985)
+    parser.add_argument("--gain", type=float, default=GAIN)
     parser.add_argument("--parasitic", type=float, default=50.0,
                         help="top-plate parasitic in C_u")
     parser.add_argument("--loads", default="",

@@ -13,6 +13,10 @@ import math
 
 BITS = 10
 SWITCHED = BITS - 1
+
+# Gain of every bit in the array, which sets the reservoir sizes and the
+# full scale
+GAIN = 0.985
 UNITS = [2 ** k for k in range(SWITCHED - 1, -1, -1)]
 
 # MIM of the kit at the typical corner, per um^2 and per um of edge
@@ -161,7 +165,7 @@ def mim_for(capacitance):
     return best[1], best[2]
 
 
-def design(target_gain=0.985, parasitic_units=50.0, loads=None, c_unit=None):
+def design(target_gain=GAIN, parasitic_units=50.0, loads=None, c_unit=None):
     """Sizes of one side's array and of the reservoirs at the typical corner.
 
     loads: each bit's bottom-plate capacitance to ground, MSB first, in F.

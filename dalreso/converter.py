@@ -38,6 +38,15 @@ def conversion_s(slow):
     return CYCLES * CLOCK_S * (8 if slow else 1)
 
 
+def prepare():
+    """The corner, its capacitances from the three block runs, its full
+    scale and the CPU seconds of those runs."""
+    run = corner()
+    sizes, cpu = measure_capacitances(run.header, run.netlist, run.folder)
+    scale = closed_form.full_scale(sizes["c_unit"], sizes["c_total"], closed_form.GAIN, run.vref)
+    return run, sizes, scale, cpu
+
+
 # ============================================================================
 # Capacitances of the corner
 # ============================================================================
@@ -150,6 +159,107 @@ def bottom_plate_deck(header, netlist, frequency=1e6):
     levels = {"ctl_up%d" % k: "{vdd}" for k in BITS}
     return assembled_deck(header, netlist, "bottom-plate load of each connected bit",
                           levels, probes, measures)
+
+
+# Directions of the bits in step_deck, MSB first, as a conversion of a zero
+# input sets them: 1 connects downward. The measured conversions run this
+# pattern and its mirror.
+STEP_DIRECTIONS = [1, 0, 0, 0, 0, 0, 0, 0, 0]
+STEP_PATTERNS = [STEP_DIRECTIONS, STEP_DIRECTIONS, [1 - d for d in STEP_DIRECTIONS]]
+
+# The supplies are up at 100 ns and the reservoirs full well before the
+# first conversion, which only brings the boosted nodes up: its steps were
+# up to 150 mV off, while the third conversion's were within 6 uV of those
+# that follow a start at 406 ns.
+STEP_START_S = 206.25e-9
+
+
+def step_deck(header, netlist):
+    """The whole macro, its logic replaced by sources, running three
+    conversions of a zero input with the bits switched in fixed patterns.
+
+    The first conversion brings every boosted node up as in a running
+    converter; the second and third switch each bit one way and then the
+    other. The top-plate difference just before each firing gives each
+    bit's step as the transistors make it, with the charge that its
+    switches inject and the comparator's kick.
+    """
+    starts = [STEP_START_S + n * conversion_s(False) for n in range(len(STEP_PATTERNS))]
+    edge = 10e-12
+    levels = {}
+
+    def pulse(name, rise, fall):
+        levels.setdefault(name, []).append((rise + edge, fall + edge))
+
+    pulse("ctl_precharge", -1.0, starts[0] + SAMPLE_CYCLES * CLOCK_S)
+    for n, (start, pattern) in enumerate(zip(starts, STEP_PATTERNS)):
+        if n:
+            pulse("ctl_precharge", start, start + SAMPLE_CYCLES * CLOCK_S)
+        pulse("ctl_track", start, start + SAMPLE_CYCLES * CLOCK_S)
+        for decision in range(10):
+            at = start + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S
+            pulse("ctl_comp_clk", at, at + CLOCK_S / 2)
+        for decision, (k, down) in enumerate(zip(BITS, pattern)):
+            at = start + (SAMPLE_CYCLES + decision + 1) * CLOCK_S
+            pulse(("ctl_dn%d" if down else "ctl_up%d") % k, at, start + CYCLES * CLOCK_S)
+
+    controls = ["ctl_track", "ctl_precharge", "ctl_comp_clk"]
+    controls += ["ctl_up%d" % k for k in BITS] + ["ctl_dn%d" % k for k in BITS]
+    lines = ["* bit steps of the assembled converter", ".include %s" % header,
+             ".include %s" % netlist] + upper_levels() + [
+             "vdda vdda 0 pwl(0 0 100n {vdd})", "vddd vddd 0 pwl(0 0 100n {vdd})",
+             "vrefp vrp_pin 0 pwl(0 0 100n {vref})", "vrefn vrn_pin 0 0",
+             "vcommon vcm_pin 0 pwl(0 0 100n {vcm})",
+             "rrefp vrp_pin vrp 1k", "rrefn vrn_pin vrn 1k", "rcommon vcm_pin vcm 1k",
+             "vinp inp_pin 0 pwl(0 0 100n {vcm})", "vinn inn_pin 0 pwl(0 0 100n {vcm})",
+             "rinp inp_pin inp 1k", "rinn inn_pin inn 1k",
+             "vclock clk_pin 0 pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)",
+             "rclock clk_pin clk 1k",
+             "xadc inp inn vrp vrn vcm clk clk_logic comp_logic %s vdda 0 vddd 0 sar_adc"
+             % " ".join(controls)]
+    for name in controls:
+        if name not in levels:
+            lines.append("v%s %s 0 0" % (name, name))
+            continue
+        points = ["0 0"]
+        for rise, fall in levels[name]:
+            if rise < 0:
+                points = ["0 {vdd}"]
+            else:
+                points += ["%.6g 0" % rise, "%.6g {vdd}" % (rise + 100e-12)]
+            points += ["%.6g {vdd}" % fall, "%.6g 0" % (fall + 100e-12)]
+        lines.append("v%s %s 0 pwl(%s)" % (name, name, " ".join(points)))
+
+    lines += [".option method=gear reltol=1e-4", ".control",
+              "save v(xadc.xcore.topp) v(xadc.xcore.topn)",
+              tran_line(starts[-1] + conversion_s(False) + 10e-9),
+              "let top = v(xadc.xcore.topp) - v(xadc.xcore.topn)"]
+    for label, start in (("a", starts[1]), ("b", starts[2])):
+        for decision in range(10):
+            at = start + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S - 0.3e-9
+            lines.append("meas tran step_%s%d find top at=%.6g" % (label, decision, at))
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def measured_steps(measures):
+    """Each bit's step in step_deck, MSB first, in volts: its size and the
+    shift that it gives the top plates whichever way it switches.
+
+    A bit switched downward moves the top-plate difference by -(size) +
+    shift, upward by +(size) + shift.
+    """
+    names = ["step_%s%d" % (label, n) for label in "ab" for n in range(10)]
+    values = ngspice.require(measures, names, "steps")
+    first, second = values[:10], values[10:]
+    sizes, shifts = [], []
+    for n, down in enumerate(STEP_PATTERNS[1]):
+        move_a = first[n + 1] - first[n]
+        move_b = second[n + 1] - second[n]
+        sign = 1 if down else -1
+        sizes.append((move_b - move_a) / (2 * sign))
+        shifts.append((move_a + move_b) / 2)
+    return sizes, shifts
 
 
 def capacitances(measures):
@@ -301,6 +411,23 @@ def transient_deck(header, netlist, sources, slow_pin, saves, control):
     lines += sources
     lines += [".control", "save " + " ".join(saves)] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def readout_deck(run, modes, sources, slow_pin, label):
+    """Power-up, then one conversion in each of the given modes, of which
+    the first is discarded; each counted one is read as DRDY rises.
+
+    sources(conversions) gives the input pins. Returns the deck and the
+    labels of the readouts.
+    """
+    conversions, end = conversion_starts(modes)
+    labels = ["%s%d" % (label, n) for n in range(1, len(modes))]
+    control = [tran_line(end + 40e-9)]
+    for name, (start, length) in zip(labels, conversions[1:]):
+        control += readout_lines(name, start + length + CLOCK_S / 2)
+    deck = transient_deck(run.header, run.netlist, sources(conversions), slow_pin,
+                          readout_saves(), control)
+    return deck, labels
 
 
 def tran_line(stop_s):

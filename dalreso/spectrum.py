@@ -26,7 +26,7 @@ def read_codes(path, bits=10):
     try:
         with open(path) as handle:
             lines = handle.read().splitlines()
-    except OSError as error:
+    except (OSError, UnicodeDecodeError) as error:
         raise RecordError("cannot read %s: %s" % (path, error)) from error
     top = 2 ** bits - 1
     codes = []

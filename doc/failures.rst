@@ -110,7 +110,8 @@ named.
    The rerun at trtol 1 that dalreso/converter.py makes of a segment
    stopped with too small a timestep (tests/test_rerun.py) completed it,
    and took adc_speed to 19.2 minutes of wall time, listed in
-   signoff/pending.
+   signoff/pending. Fix: adc_speed runs its four slow segments at trtol 1
+   from the start, and its fast segment at xtrtol 3 with the rerun kept.
 
 2. Comparator
 -------------
@@ -381,3 +382,47 @@ named.
    the measured loads the printed form stays within 1 LSB of the per-bit
    form at the adc_dc inputs at every corner (tests/test_forms.py), so G
    stays 0.985, and the rows stay open in signoff/pending.
+
+
+6. Model and logic
+------------------
+
+6.1 Model codes off the transistors (tt)
+   The first model, the per-bit form with the measured C_k, C_R,k, C_B,k
+   and C_T and no term for the switches, gave codes 194 317 446 567 696 824
+   75 948 at the eight adc_dc inputs at tt, where the transistors gave 192
+   316 446 568 697 826 73 950: model_diff_lsb 1.375 (signoff sim of adc_dc
+   at tt). Cause: in the transistor run each bit's step, read at the
+   comparator's firing, fell short of the per-bit form by 0.47 mV for bit 8,
+   0.19 to 0.37 mV for bits 7 to 3 and less below, whichever way the bit
+   switched, so the codes spread 0.5 % wider. Fix: a block run of the
+   assembled converter with its logic replaced by sources (the steps run of
+   dalreso/converter.py) switches each bit both ways at every corner and
+   seed, and the model takes each bit's shortfall and shift from it. With
+   the first version of that run the same inputs gave 193 317 446 567 697
+   825 74 949, 0.75 LSB, and adc_dc at fast_hot 0.75 LSB.
+
+6.2 A first conversion too early for the steps run
+   Started at 206 ns and measured in its first conversion, the steps run
+   gave bit 8 a step of 568 mV against 419 mV. Cause: the boosted gates of
+   the VCM switches come up only in the first conversion. Fix: the first
+   conversion brings them up and is not measured; the third conversion of
+   the same run was within 6 uV of a run started at 406 ns.
+
+6.3 The two simulators disagreed
+   Verilator and Icarus first gave 948 of 4096 tone codes 1 LSB apart.
+   Cause: Verilator truncated $realtime to whole nanoseconds inside an
+   expression, so the tone was evaluated 125 ps early. Fix: $realtime is
+   copied to a real first. Then one code in 4096 still differed at fast_hot
+   in one seed. Cause: the bench set the input on the falling clock edge,
+   where the comparator fires and its leakage term reads the input, so the
+   order of the two processes chose the value. Fix: the input moves a
+   quarter clock after the rising edge. Icarus also compared string case
+   items wrongly inside a function, so the model reads its parameter names
+   with if chains.
+
+6.4 Unknown comparator clock under reset
+   With RST_N low and CLK stopped low, the reset test found comp_clk
+   unknown. Cause: the latch that holds the comparator clock's enable had
+   no reset, and comp_clk is the inverted clock gated by it. Fix: RST_N
+   clears the latch.

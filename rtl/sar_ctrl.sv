@@ -39,10 +39,23 @@ module sar_ctrl (
     assign fire     = deciding && advance;
     assign boundary = running && advance && phase == LAST_PHASE;
 
+    // ------------------------------------------------------------------ comparator clock
     // The comparator fires while clk is low, in the last clock of a step, so
-    // its decision is ready at the rising edge that ends the step.  fire only
-    // changes just after a rising edge, while the inverted clock is low.
-    assign comp_clk = !clk && fire;
+    // its decision is ready at the rising edge that ends the step.  The enable
+    // passes a latch that is open while clk is high and holds while the
+    // gated clock is high, so a late change of fire cannot cut a pulse short.
+    // Reset clears the latch, so comp_clk is low under RST_N with the clock
+    // stopped.
+    logic fire_held;
+
+    always_latch begin
+        if (!rst_n)
+            fire_held = 1'b0;
+        else if (clk)
+            fire_held = fire;
+    end
+
+    assign comp_clk = !clk && fire_held;
 
     // ------------------------------------------------------------------ sequence
     logic       running_next;
