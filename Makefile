@@ -16,6 +16,14 @@ UNIT      = 2.3236
 PARASITIC = 89.0
 LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 
+# Each bit's step in the transistors falls short of the per-bit form by
+# charge that its switches put on the plates, nearly the same in volts for
+# every bit, so a larger share of the small bits' steps. The figures, in %
+# and MSB first, are from the steps run of the model's block runs at tt with
+# mismatch off (dalreso/converter.py), on the array drawn before this
+# correction. Bit 8 keeps G and bit k is sized for G (1 - s_8) / (1 - s_k).
+SHORTFALL = 0.11,0.17,0.20,0.64,0.75,1.55,1.63,1.23,-0.71
+
 RTL_SIM = build/rtl/sar_ctrl
 MODEL_SOURCES = rtl/sar_ctrl.sv model/dalreso_adc.sv model/model_tb.sv
 
@@ -54,7 +62,7 @@ flow:
 # Reservoir sizes into the array schematic
 array:
 	$(PYTHON) -m dalreso.array --unit $(UNIT) --parasitic $(PARASITIC) \
-	  --loads $(LOADS) --write spice/cap_array.spice
+	  --loads $(LOADS) --shortfall $(SHORTFALL) --write spice/cap_array.spice
 
 # The drawn array, from the tables that make array writes
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

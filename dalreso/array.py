@@ -135,6 +135,8 @@ def array_lines(sizes):
              "* G = %.4f, top-plate parasitic %.0f C_u, C_u = %.3f fF"
              % (sizes["gain"], sizes["parasitic_units"], sizes["c_unit"] * 1e15),
              "* bottom-plate loads, fF: " + " ".join("%g" % (c * 1e15) for c in sizes["loads"]),
+             "* step shortfall in the transistors, %: "
+             + " ".join("%g" % (s * 100) for s in sizes["shortfall"]),
              "", "* DAC units in the order drawn, strips west to east"]
     taken = {}
     for side, segments in strips:
@@ -207,6 +209,9 @@ def main(argv=None):
                         help="top-plate parasitic in C_u")
     parser.add_argument("--loads", default="",
                         help="bottom-plate load of each bit in fF, MSB first, comma-separated")
+    parser.add_argument("--shortfall", default="",
+                        help="each bit's step short of the per-bit form in the transistors, "
+                             "in %%, MSB first, comma-separated")
     parser.add_argument("--unit", type=float, default=None,
                         help="weight of one drawn unit in fF, when measured")
     parser.add_argument("--write", metavar="SPICE",
@@ -216,7 +221,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
     loads = [float(x) * 1e-15 for x in args.loads.split(",")] if args.loads else None
     unit = args.unit * 1e-15 if args.unit else None
-    sizes = design(args.gain, args.parasitic, loads, unit)
+    shortfall = [float(x) / 100 for x in args.shortfall.split(",")] if args.shortfall else None
+    sizes = design(args.gain, args.parasitic, loads, unit, shortfall)
     if args.write:
         write_array(args.write, sizes)
         write_tcl(args.tables, sizes)

@@ -64,15 +64,19 @@ def steps(caps, c_total, betas, vref, form="array", loads=None):
 
 
 def size_betas(caps, c_total, target_gain, loads=None):
-    """Reservoir ratio of each bit for equal gain in the array, MSB first.
+    """Reservoir ratio of each bit for its gain in the array, MSB first.
 
-    With R the share of the earlier bits seen through their reservoirs, the
-    gain 2 beta / ((2 beta + 1 + c_B)(1 - R) - C_k/C_T) is solved for beta.
+    target_gain is one gain for every bit or a list of one a bit. With R
+    the share of the earlier bits seen through their reservoirs, the gain
+    2 beta / ((2 beta + 1 + c_B)(1 - R) - C_k/C_T) is solved for beta.
     """
     loads = loads or [0.0] * len(caps)
+    gains = list(target_gain) if hasattr(target_gain, "__len__") else [target_gain] * len(caps)
+    if len(gains) != len(caps):
+        raise ValueError("expected %d gains" % len(caps))
     betas = []
     earlier = 0.0
-    for c, load in zip(caps, loads):
+    for c, load, target_gain in zip(caps, loads, gains):
         share, ratio = c / c_total, load / c
         free = 1 - earlier
         if target_gain * free >= 1:
@@ -165,21 +169,27 @@ def mim_for(capacitance):
     return best[1], best[2]
 
 
-def design(target_gain=GAIN, parasitic_units=50.0, loads=None, c_unit=None):
+def design(target_gain=GAIN, parasitic_units=50.0, loads=None, c_unit=None, shortfall=None):
     """Sizes of one side's array and of the reservoirs at the typical corner.
 
     loads: each bit's bottom-plate capacitance to ground, MSB first, in F.
     c_unit: the weight of one drawn unit, which its top-plate wiring makes
     larger than the bare MIM; the MIM's own value when not given.
+    shortfall: the fraction by which each bit's step in the transistors
+    falls short of the per-bit form, MSB first. The MSB keeps target_gain
+    and every other bit is sized for target_gain (1 - s_MSB) / (1 - s_k),
+    so that all steps in the transistors have the MSB's gain.
     """
     c_unit = c_unit or unit_capacitance()
     caps = [n * c_unit for n in UNITS]
     c_total = (sum(UNITS) + 1 + parasitic_units) * c_unit
     loads = list(loads) if loads else [0.0] * len(caps)
-    betas = size_betas(caps, c_total, target_gain, loads)
+    shortfall = list(shortfall) if shortfall else [0.0] * len(caps)
+    gains = [target_gain * (1 - shortfall[0]) / (1 - s) for s in shortfall]
+    betas = size_betas(caps, c_total, gains, loads)
     dac = [(UNIT_SIDE_UM, UNIT_SIDE_UM) if n == 1 else mim_for(c)
            for n, c in zip(UNITS, caps)]
     reservoirs = [mim_for(b * c) for b, c in zip(betas, caps)]
     return {"c_unit": c_unit, "caps": caps, "c_total": c_total,
             "betas": betas, "dac": dac, "reservoirs": reservoirs, "loads": loads,
-            "gain": target_gain, "parasitic_units": parasitic_units}
+            "gain": target_gain, "parasitic_units": parasitic_units, "shortfall": shortfall}

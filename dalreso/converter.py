@@ -230,7 +230,9 @@ def step_deck(header, netlist):
             points += ["%.6g {vdd}" % fall, "%.6g 0" % (fall + 100e-12)]
         lines.append("v%s %s 0 pwl(%s)" % (name, name, " ".join(points)))
 
-    lines += [".option method=gear reltol=1e-4", ".control",
+    # trtol 3 as in the readout decks: at the default of 7 two mismatch
+    # samples in three stopped with too small a timestep at vrp
+    lines += [".option method=gear reltol=1e-4 trtol=3", ".control",
               "save v(xadc.xcore.topp) v(xadc.xcore.topn)",
               tran_line(starts[-1] + conversion_s(False) + 10e-9),
               "let top = v(xadc.xcore.topp) - v(xadc.xcore.topn)"]
@@ -441,12 +443,16 @@ def tran_line(stop_s):
 
 
 XTRTOL = re.compile(r"^(\.option [^\n]*?) xtrtol=\d+", re.M)
+TRTOL = re.compile(r"^(\.option [^\n]*?) trtol=([2-9]|\d\d+)\b", re.M)
 
 
 def strict_deck(text):
-    """The same deck with trtol left at the 1 that ngspice sets beside
-    XSPICE devices, or None when the deck sets no xtrtol."""
+    """The same deck at trtol 1: an xtrtol dropped, so that ngspice keeps
+    the 1 that it sets beside XSPICE devices, or a plain trtol above 1 set
+    to 1. None when the deck sets neither."""
     strict = XTRTOL.sub(r"\1", text)
+    if strict == text:
+        strict = TRTOL.sub(r"\1 trtol=1", text)
     return strict if strict != text else None
 
 

@@ -426,3 +426,57 @@ named.
    unknown. Cause: the latch that holds the comparator clock's enable had
    no reset, and comp_clk is the inverted clock gated by it. Fix: RST_N
    clears the latch.
+
+6.5 Steps run stopped by too small a timestep
+   At slow_cold and fast_hot the steps run stopped with too small a
+   timestep at node vrp in two mismatch samples of three (signoff sim of the
+   model bench at each corner). Cause: the steps run was left at ngspice's
+   default trtol of 7, where the readout decks run at 3. A shunt of 10 aF
+   on every node also got through but moved bit 8's step by 1.6 mV, so it
+   was not taken. Fix: the steps run sets trtol=3. At fast_hot seed 1 the
+   steps at trtol 3 and trtol 1 agree within 1 uV, and at seed 2 the steps
+   at trtol 3 equal those of the default run to the printed digit.
+
+6.6 An idle plate left behind by the MSB step (slow_cold, seed 3)
+   The model bench at slow_cold gave DNL 1.657 LSB at code 255 and SNDR
+   53.8 dB in mismatch sample 3, against 0.571 and 60.2 dB in sample 1.
+   Cause: in that sample's steps run bits 8 and 7 stepped 1.2 mV more than
+   in the others, whichever way they switched. Runs of the same deck with
+   the mismatch of one group of devices held at zero, the random draws of
+   the rest kept as they were, traced it to the VCM switches of slice 5.
+   When bit 8 switches, every idle plate follows the top plate by about
+   0.2 V, and its own VCM switch must bring it back before the next firing.
+   Slice 5's 0.31 um NMOS, its gate boosted to only 1.21 V at slow_cold,
+   has about 0.1 V of overdrive, which one mismatch sample halved, so its
+   plate was still 50 mV off at the next firing. Attempts:
+
+   a. Every VCM NMOS twice as wide, at least 0.6 um, with its boost
+      divider twice as large: the MSB step spread 0.2 mV over three
+      samples, but slow-mode droop at fast_hot rose from 0.042 to
+      0.087 LSB (limit 0.05), since the gate of the VCM NMOS leaks the
+      connected reservoir.
+   b. The same widths at 0.18 and 0.26 um length: droop 0.150 and
+      0.235 LSB, so the leakage goes with gate area.
+   c. Bits 8 and 7 as drawn before and at least 1.0 um for the others,
+      with a 24 fF divider floor: slice_settle 1.78 LSB at slow_cold,
+      since the larger MIM share of bit 7's divider lowered its boosted
+      gate to 1.19 V and its idle plate settled late.
+   d. As c, with the divider at 12 fF for each micrometre of the switch
+      (which leaves bits 8 and 7 as before): slice_settle 0.153, droop
+      0.042 and recovery 0.024 LSB, and the MSB step spread 0.21 mV over
+      the three slow_cold samples instead of 1.27 mV (steps runs of the
+      samples' own decks). Taken.
+
+6.7 A major carry too wide at every corner
+   With mismatch off, the steps run gave bit 8 a step 0.77 mV (0.45 LSB)
+   wider than all the smaller bits together plus one LSB at tt, and
+   1.23 mV at fast_hot, so mismatch had only 0.25 LSB of the 0.7 LSB DNL
+   limit left, and fast_hot sample 3 read 0.79 LSB at code 511. Cause:
+   every bit's step falls short of the per-bit form by about 0.1 to
+   0.4 mV, charge that its switches put on the plates, which is 0.1 % of
+   bit 8's step but 0.6 to 1.6 % of bits 5 to 1. Fix: the sizing takes
+   each bit's shortfall from the steps run at tt (SHORTFALL in the
+   Makefile) and gives every bit the gain that brings its step in the
+   transistors to bit 8's. The reservoirs of bits 5 to 1 grew by 20 to
+   70 %, the reservoir unit went from 8.5 to 8.0 um, and the array's
+   bounding box from 53,602 to 52,974 um2 (make layout).

@@ -5,7 +5,7 @@
 .subckt bit_slice botp botn resa resb vrp vrn vcm sample up dn vdda vssa units=256
 
 * ---------------------------------------------------------------- widths (um)
-* Every width follows the bit, and the slice's junctions on a connected
+* Every width follows the bit above a floor, and the slice's junctions on a connected
 * plate and its reservoir terminal stay near 0.04 C_u a unit (9.3 fF at 256,
 * 5.0 fF at 128, fast_hot), inside the bottom-plate load budget.
 .param scale = {units/256}
@@ -13,7 +13,9 @@
 .param wpn = {max(0.15, 2.6*scale)}
 .param wxp = {max(0.3, 1.2*scale)}   $ crossbar PMOS at 0.26 um: a 256-unit step within 0.15 LSB in 12 ns at slow_cold
 .param wxn = {max(0.15, 0.7*scale)}
-.param wvn = {max(0.3, 2.5*scale)}   $ boosted VCM NMOS, sized for the step settling on the extracted array
+.param wvn = {max(1.0, 2.5*scale)}   $ boosted VCM NMOS; the 1 um floor returns an idle plate kicked by a larger bit before the next firing, mismatch included
+* The VCM NMOS gate leaks a connected reservoir in slow mode, so bits 8 and 7
+* keep 2.5 um a 256 units (doc/failures.rst 6.6).
 .param wvp = 0.3
 .param wbp = {max(0.3, 0.6*scale)}
 .param wln = 0.3
@@ -52,7 +54,7 @@
 * The kick lifts vcm_g by about a quarter of vrp above its vrp precharge.
 * The divider is mostly MIM, so that the channels of the VCM switches move
 * the boosted gate by no more than a quarter of a common-mode plate kick.
-.param cnode = {max(9f, 30f*scale)}
+.param cnode = {max(9f, 12f*wvn)}   $ the ratio of bits 8 and 7, so every boosted gate reaches about 1.2 V
 .param cboost = {0.17*cnode}
 .param cbase = {max(2.2f, cnode - cboost - 1.5f - 7.8f*wvn)}
 .param sboost = {(sqrt(0.0256 + 6*cboost*1e15) - 0.16)/3*1e-6}

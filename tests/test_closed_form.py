@@ -116,3 +116,23 @@ def test_generated_array_holds_capacitance_ratios():
     unit = cf.mim_capacitance(*sizes["dac"][-1])
     for units, (w, l) in zip(cf.UNITS, sizes["dac"]):
         assert cf.mim_capacitance(w, l) / unit == pytest.approx(units, abs=0.05)
+
+
+def test_each_bit_takes_its_own_gain():
+    low, high = 0.980, 0.990
+    for first, second in ((low, high), (high, low)):
+        gains = [first if k % 2 else second for k in range(len(CAPS))]
+        c_total = total(49)
+        betas = cf.size_betas(CAPS, c_total, gains)
+        made = [cf.array_gain(k, CAPS, c_total, betas) for k in range(len(CAPS))]
+        assert made == pytest.approx(gains, abs=1e-9)
+
+
+def test_shortfall_raises_the_sized_gain():
+    plain = cf.design()
+    short = cf.design(shortfall=[0.0] * 8 + [0.02])
+    assert cf.design(shortfall=[0.01] * 9)["betas"] == pytest.approx(plain["betas"])
+    assert short["betas"][:-1] == pytest.approx(plain["betas"][:-1])
+    assert short["betas"][-1] > plain["betas"][-1] * 1.2
+    with pytest.raises(ValueError):
+        cf.size_betas(CAPS, total(49), [0.985] * 3)

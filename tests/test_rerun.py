@@ -17,6 +17,13 @@ def test_strict_deck_drops_xtrtol_only():
     assert converter.strict_deck("* t\n.option reltol=1e-4\n") is None
 
 
+def test_strict_deck_sets_plain_trtol_to_one():
+    deck = "* t\n.option method=gear reltol=1e-4 trtol=3\nr1 a 0 1k\n"
+    assert converter.strict_deck(deck) == "* t\n.option method=gear reltol=1e-4 trtol=1\nr1 a 0 1k\n"
+    assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=1\n") is None
+    assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=12\n").endswith("trtol=1\n")
+
+
 def fake_run(failures):
     """ngspice.run stand-in: decks named in failures stop with the given log."""
     def run(text, folder, name, timeout_s=1800):
