@@ -102,9 +102,10 @@ def assembled_deck(header, netlist, title, levels, probes, measures):
     lines += ["v%s %s 0 %s" % (c, c, levels.get(c, "0")) for c in controls]
     # Floating inner nodes (boost and latch nodes, held reservoirs) have no
     # DC path, and at slow_cold ngspice found no operating point without
-    # one. 1 Tohm from every node is below a femtofarad's 0.16 Gohm at 1 MHz
-    # by four decades.
-    lines += [".option rshunt=1e12"]
+    # one; at 1 Tohm one mismatch sample at tt still had none. 10 Gohm from
+    # every node is below a femtofarad's 0.16 Gohm at 1 MHz by nearly two
+    # decades, and moved C_T by 0.006 %.
+    lines += [".option rshunt=1e10"]
     lines += probes + [".control"] + measures + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

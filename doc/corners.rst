@@ -50,7 +50,10 @@ Every figure is from the schematic blocks; the slice benches and array_ac
 take the drawn array as extracted by Magic. The slice figures are from the
 slice with its crossbar PMOS at 0.26 um (doc/failures.rst 4.10); the first
 run, with the crossbar PMOS at 0.13 um, gave slice_droop 0.066 LSB at
-ff_low_hot.
+ff_low_hot. The slice figures below also predate the wider VCM switches of
+bits 6 to 0 (doc/failures.rst 6.6), which were not run at the crossings;
+slice_droop at ff_low_hot and slice_stress at ff_wcs are rows of CI, which
+judges the slice as drawn now there.
 
 .. list-table::
    :header-rows: 1
