@@ -124,7 +124,174 @@ abandons it without a DRDY.
 4. Electrical characteristics
 -----------------------------
 
-CORNERS_AND_TABLE
+The converter is signed off at three corners, which this table defines.
+The figures below are from the CI run of 2026-12-23 (a whole run of
+.ci/run on a fresh clone, which ran ``signoff run`` on every configuration
+in signoff/), except the model figures at tt, which combine two seeds of
+that run with three seeds of a ``signoff sim`` run of the model bench made
+after a fix to its top-plate run (doc/failures.rst 6.8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 10 12 24
+
+   * - Corner
+     - MOS
+     - Supply
+     - Temperature
+     - Resistors, MIM, HBT
+   * - tt
+     - tt
+     - 1.20 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - ss
+     - 1.08 V
+     - -40 C
+     - wcs
+   * - fast_hot
+     - ff
+     - 1.32 V
+     - 85 C
+     - bcs
+
+Every figure names its source: model (model/dalreso_adc.sv with parameters
+from block runs at the same corner and seed, worst of three mismatch
+seeds), transistors (the schematic blocks with the drawn array as Magic
+extracts it, mismatch off unless stated) or schematic (a block without the
+array). The main characteristics are given in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 12 11 11 11 11
+
+   * - Characteristic
+     - Limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - Source
+   * - Resolution
+     -
+     - 10 bits
+     - 10 bits
+     - 10 bits
+     -
+   * - Full scale, differential, V
+     -
+     - +/-0.865
+     - +/-0.874
+     - +/-0.853
+     - extracted array
+   * - SNDR, 995.6 kHz tone at -0.5 dBFS, 4096 codes, dB
+     - at least 56
+     - 60.68
+     - 60.42
+     - 60.41
+     - model
+   * - DNL at 2 MS/s, LSB
+     - at most 0.7
+     - 0.387
+     - 0.533
+     - 0.292
+     - model
+   * - DNL at 250 kS/s, LSB
+     - at most 0.7
+     - 0.419
+     - 0.452
+     - 0.292
+     - model
+   * - INL, LSB
+     - at most 1 (stretch)
+     - 0.458
+     - 0.563
+     - 0.426
+     - model
+   * - Missing codes
+     - none
+     - none
+     - none
+     - none
+     - model
+   * - SNDR, 937.5 kHz tone, 32 codes, dB
+     - at least 56
+     - 61.00
+     -
+     -
+     - transistors
+   * - Code error against the closed form, 8 DC inputs, LSB
+     - at most 3
+     - 3
+     - 3
+     - 2
+     - transistors
+   * - Model against transistors, mean code difference, LSB
+     - at most 1
+     - 1.000
+     - 0.625
+     - 0.750
+     - model and transistors
+   * - Code shift, 2 MS/s against 250 kS/s, 4 inputs, LSB
+     - at most 1
+     -
+     -
+     - 0
+     - transistors
+   * - Comparator offset sigma, 40 samples, mV
+     - at most 3
+     - 0.920
+     - 0.909
+     - 0.948
+     - schematic
+   * - Comparator noise (.noise estimate), uV rms
+     - at most 500
+     -
+     -
+     - 119
+     - schematic
+   * - Analog power at 2 MS/s (VDDA, VRP, VRN, VCM), uW
+     - at most 70
+     - 11.78
+     - 9.82
+     - 16.56
+     - transistors
+   * - Interface cell power (VDDD), uW
+     - reported
+     - 2.57
+     - 2.08
+     - 3.54
+     - transistors
+   * - Sequencer power at 32 MHz, 0.1 toggle rate, uW
+     - reported
+     - 134.8
+     -
+     -
+     - routed logic, typical Liberty corner
+   * - Top-plate capacitance C_T, fF
+     -
+     - 1396.5
+     - 1496.4
+     - 1298.2
+     - extracted array
+
+The full scale is +/-G (512 C_u / C_T)(VRP - VRN), so it follows the
+corner's measured C_T. The tone of the model reads about -0.2 dBFS in codes
+at -0.5 dBFS of that full scale, and neither tone reaches code 0 or 1023.
+The analog power includes the charge drawn from VRP, VRN and VCM. The
+model's spectrum at its worst corner and its DNL and INL are shown in these
+plots.
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+One conversion of the transistor run at tt (adc_dc, first segment) is
+shown below: the top-plate difference steps toward zero bit by bit, and
+each reservoir drops when its bit connects and refills while the next input
+is sampled.
+
+.. image:: conversion.png
 
 5. Reservoir sizing
 -------------------
@@ -226,16 +393,17 @@ C_T and unit.
 
 model/dalreso_adc.sv is a real-number SystemVerilog model of the analog
 part, driven by rtl/sar_ctrl.sv itself. It runs in Verilator and in Icarus,
-which gave the same codes in every model run (row model_simulators). Bit k moves the top plates by the per-bit closed
-form with its bottom-plate term, from C_k, C_B,k, beta_k and C_T, and by the
-voltage that its reservoir holds when it connects. The comparator decides
-on the top plates with its offset and a seeded Gaussian noise sample a
-decision. The top plates droop through the leakage of the off sampling
-switches over the hold time of each mode, and each connected reservoir
-droops through its slice, so the slow mode differs from the fast one by the
-same physics as in the transistors. The charge that a reservoir gives up
-stays missing until the next precharge, which refills it with a time
-constant, so each conversion carries the residue of the one before.
+which gave the same codes in every model run (row model_simulators). Bit k
+moves the top plates by the per-bit closed form with its bottom-plate term,
+from C_k, C_B,k, beta_k and C_T, and by the voltage that its reservoir holds
+when it connects. The comparator decides on the top plates with its offset
+and a seeded Gaussian noise sample a decision. The top plates droop through
+the leakage of the off sampling switches over the hold time of each mode,
+and each connected reservoir droops through its slice, so the slow mode
+differs from the fast one by the same physics as in the transistors. The
+charge that a reservoir gives up stays missing until the next precharge,
+which refills it with a time constant, so each conversion carries the
+residue of the one before.
 
 Every parameter comes from block runs of the model bench at the same corner
 and mismatch seed, never from a typed value. The bench prints each
@@ -284,14 +452,81 @@ dalreso/histogram.py takes DNL and INL.
 7. Logic
 --------
 
-LOGIC_TEXT
+rtl/sar_ctrl.sv is the sequencer, synthesised by the kit's stock
+OpenROAD flow (flow/, read through Yosys' read_slang). The comparator clock
+is the inverted clock gated by an enable that passes a latch open while
+CLK is high, so no late change of the enable cuts a pulse short, and the
+flow constrains it as a generated clock. The figures of the CI run are
+given in this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 16 20
+
+   * - Figure
+     - Limit
+     - Result
+   * - Failed checks of the self-checking bench, Verilator and Icarus
+     - 0
+     - 0
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 3.987 ns (slow)
+   * - Worst hold slack, slow and fast corners, 5 % derate
+     - at least 0 ns
+     - 0.128 ns (fast)
+   * - Routing DRC, antenna, slew, capacitance and fanout violations
+     - 0
+     - 0
+   * - Cells and cell area after synthesis
+     -
+     - 204, 4,130 um2
+   * - Cell area after placement, clock tree and routing
+     -
+     - 4,779 um2, 55 % of the core
+
+The self-checking bench (rtl/tb/sar_ctrl_tb.sv) runs sar_ctrl around the
+model in both simulators. It checks 16 clocks a conversion, the eightfold
+slow mode taking effect at a conversion boundary, DOUT against the model's
+decisions, one DRDY clock a conversion in both modes, no DRDY for the
+first conversion after RST_N or EN rises, the idle state while RST_N or EN
+is low, and SLOW and EN toggled mid-conversion. The reset test
+(rtl/tb/reset_tb.sv) fails on any unknown output after reset.
 
 8. Layout
 ---------
 
-LAYOUT_TEXT
+The array of both sides' DAC units, its dummy ring and the nine
+reservoirs is drawn in Magic from layout/cap_array.tcl, common-centroid by
+strips, and checked with the kit's KLayout DRC deck and netgen LVS. Its
+bounding box is 52,985 um2 (area row of signoff/cap_array.toml, CI run),
+against a limit of 55,200 um2. The slices, sampling switches, comparator
+and sequencer are not drawn yet; their figures are from the schematic with
+estimated wire loads.
+
+.. image:: cap_array.png
 
 9. Open items
 -------------
 
-OPEN_TEXT
+signoff/pending lists what stays open, each with its best figure:
+
+* the connected bottom plates dip 0.154 V below ground at tt when the
+  comparator fires, against a 0.1 V margin (transistors);
+* the bottom-plate load of the 256 and 128-unit bits is 31.52 and
+  19.36 fF at fast_hot, against 28 and 14 fF;
+* the largest terminal pair of the bootstrap switch reaches 1.362 V and
+  that of the slice 1.473 V, against 1.32 V (schematic);
+* the whole CI run takes longer than its 30-minute aim.
+
+In the CI run the converter's configuration ended in SIGNOFF FAIL, since
+the model bench stopped at tt, seed 3 (doc/failures.rst 6.8); the fix was
+checked by a ``signoff sim`` run of the model bench at tt, and a whole CI
+run of this version is still to be made.
+
+Code error (3 LSB of 3 at tt and slow_cold) and the model's agreement with
+the transistors (1 LSB of 1 at tt) meet their limits with no margin. The
+layout of every block but the array is still to be drawn.

@@ -39,7 +39,9 @@ another run is named.
        code-error reference.
      - pytest: the per-bit form equals an independent nodal charge solution
        with unequal betas and with bottom-plate loads, and the printed form
-       misses 511 and 512. The model and its histogram are not built yet.
+       misses 511 and 512. model/dalreso_adc.sv steps by the per-bit form;
+       the model bench finds no missing code at any corner and seed, DNL
+       at most 0.533 LSB (slow_cold), from dalreso/histogram.py (pytest).
    * - 3
      - C_T taken from the array alone puts the closed-form code 5 LSB off.
      - serious
@@ -54,22 +56,27 @@ another run is named.
      - Defined idle state; the first conversion after RST_N or EN is not
        flagged; adc_dc starts from empty capacitors and discards one.
      - adc_dc starts every segment from power-up at every corner (row
-       conversions, 8 of 8). The logic bench and the 50 us EN-low run are
-       not built yet.
+       conversions, 8 of 8). The logic bench (row logic_bench, 0 failures in
+       Verilator and Icarus) checks the idle state while RST_N or EN is low
+       and no DRDY for the first conversion after either rises; the reset
+       test finds no unknown output (row logic_reset). A 50 us EN-low
+       transistor run was not made.
    * - 5
      - Comparator noise budgeted at slow_cold gives 56.0 dB at 85 C.
      - serious
      - Noise at most 0.5 mV rms at fast_hot.
      - comp_noise (.noise estimate) at fast_hot in blocks.toml, 119 uV;
-       at the crossings 124 uV at most (doc/corners.rst). Feeding it to the
-       model is not built yet.
+       at the crossings 124 uV at most (doc/corners.rst). The model bench
+       runs comp_noise at its own corner and draws a decision's noise from
+       it; SNDR at least 60.41 dB (fast_hot).
    * - 6
      - In slow mode the off crossbar NMOS leaks a connected reservoir.
      - serious
      - Stacked off NMOS in the crossbar; droop term in the model.
      - slice_slow at fast_hot and at ff, 1.08 V, 85 C, row slice_droop
-       (0.042 LSB of 0.05 at both); adc_speed at fast_hot (row speed_shift,
-       0 LSB). The model's droop term is not built yet.
+       (0.041 LSB of 0.05 at both); adc_speed at fast_hot (row speed_shift,
+       0 LSB). The model takes each reservoir's droop from slice_slow at its
+       corner; DNL at 250 kS/s at most 0.452 LSB (slow_cold).
    * - 7
      - 0.2 nA into each top plate droops the sides apart by 0.81 mV.
      - minor
@@ -92,8 +99,9 @@ another run is named.
      - DRDY lasted 8 clocks in slow mode.
      - minor
      - DRDY is a one-clock pulse in either mode.
-     - rtl/sar_ctrl.sv registers DRDY for one clock. The logic bench that
-       counts it is not built yet.
+     - rtl/sar_ctrl.sv registers DRDY for one clock; the logic bench
+       checks one DRDY clock a conversion in both modes (row logic_bench,
+       0 failures).
    * - 11
      - The boosted gate sees up to 1.77 V to the unsettled drain at
        fast_hot.
@@ -107,9 +115,9 @@ another run is named.
      - minor
      - Leakage block runs at each corner.
      - boot_leak and slice_slow run at fast_hot, where leakage is highest,
-       and once at the crossings (doc/corners.rst). Leakage runs at each
-       corner, and the model that prints the corner of each parameter, are
-       not built yet.
+       and once at the crossings (doc/corners.rst). The model bench runs
+       both at each of its corners and seeds and prints the corner and seed
+       of every parameter that it reads.
    * - 13
      - A connected reservoir also charges its bit's bottom-plate
        capacitance, which the per-bit form and the sizing left out: major
@@ -172,11 +180,12 @@ another run is named.
      - No run over 15 minutes of wall time; records cut into segments;
        extraction measured and held to 8 minutes.
      - adc_dc, adc_speed and adc_sine run as segments side by side; Magic
-       extracts the bare unit array in about 1 s and the wired one in 14 s.
-       The whole .ci/run took 28.8 minutes;
-       adc_speed took 19.2 minutes, over the 15-minute aim, after one segment
-       ran again at trtol 1 (listed in signoff/pending). The README's CPU and
-       wall-time table comes from that run.
+       extracts the bare unit array in about 1 s. In the CI run no single
+       run passed 15 minutes (adc_speed 856 s, adc_sine 843 s), but the
+       whole .ci/run took 92.9 minutes, since the planted reservoir
+       fault runs the model bench nine times one after another (listed in
+       signoff/pending). The README's CPU and wall-time table comes from
+       that run.
    * - 20
      - boot_settle converged only through ngspice's transient fallback of
        the operating point.

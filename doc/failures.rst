@@ -479,7 +479,7 @@ named.
    Makefile) and gives every bit the gain that brings its step in the
    transistors to bit 8's. The reservoirs of bits 5 to 1 grew by 20 to
    70 %, the reservoir unit went from 8.5 to 8.0 um, and the array's
-   bounding box from 53,602 to 52,974 um2 (make layout).
+   bounding box from 53,602 to 52,985 um2 (area row, CI run of 2026-12-23).
 
 6.8 No operating point for the top-plate run of one mismatch sample
    In the CI run of 2026-12-23 the model bench stopped at tt, mismatch
@@ -487,5 +487,8 @@ named.
    source and transient stepping all failed), so the model rows of every
    corner read as not measured. Cause: the 1 Tohm shunt that gives the
    floating boost and latch nodes a DC path was too weak for that sample.
-   Fix: 10 Gohm. The same deck then gave C_T 1396.6 fF, and at sample 1
-   the top plates moved by 0.08 fF and the bottom-plate loads not at all.
+   The reservoir fault's check failed with it, as dnl_fast also failed
+   without the fault. Fix: 10 Gohm. The same deck then gave C_T 1396.6 fF,
+   and at sample 1 the top plates moved by 0.08 fF and the bottom-plate
+   loads not at all; the model bench at tt then gave all three seeds
+   (signoff sim).

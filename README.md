@@ -58,44 +58,67 @@ The pins are listed in this table.
 ## 2. Results
 
 The table gives the figures of this version and names the bench that made
-each. All come from one whole run of .ci/run on a fresh clone on
+each. They come from one whole run of .ci/run on a fresh clone on
 2026-12-23, called the CI run below, which ran `signoff run` on
-signoff/dalreso.toml, signoff/blocks.toml and signoff/cap_array.toml. Every
-figure is from transistor simulation of the schematic blocks (sg13_lv MOS
+signoff/dalreso.toml, signoff/blocks.toml and signoff/cap_array.toml.
+Transistor figures are from simulation of the schematic blocks (sg13_lv MOS
 with junction areas, kit standard cells at transistor level, sar_ctrl in
 Icarus through d_cosim) with the drawn cap_array as Magic extracts it
-(capacitance only), except the bootstrap and comparator block rows, which
-simulate no array. None is from the model, which is not built yet. The
-worst corner is the one in bold, where a row runs at more than one. A
-second whole run of .ci/run on a fresh clone of the final sources, the same
-day, gave the same figures, and judged the offset shift at slow_cold and
-fast_hot as well, which the first judged at tt alone; those two figures are
-from the second run.
+(capacitance only); the bootstrap and comparator block rows simulate no
+array. Model figures are from model/dalreso_adc.sv with parameters from the
+block runs of its bench at the same corner and mismatch seed; each is the
+worst of three seeds. In the CI run the model bench stopped at tt, seed 3,
+where the top-plate AC run found no operating point (doc/failures.rst 6.8);
+after the fix, `signoff sim` of the model bench at tt gave the three tt
+seeds, and the tt model column is the worst of the two CI seeds and those
+three. The CI run was not repeated after that fix. The worst corner is in
+bold where a row runs at more than one.
 
-| Figure | Limit | tt | slow_cold | fast_hot | Bench |
-|---|---|---|---|---|---|
-| SNDR, 32-point coherent tone at 937.5 kHz, -0.21 dBFS | at least 56 dB | 60.65 dB | | | adc_sine |
-| Code error against the closed form, 8 DC inputs | at most 3 LSB | **3** | **3** | 2 | adc_dc |
-| Valid conversions of 8 | 8 | 8 | 8 | 8 | adc_dc |
-| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | at most 70 uW | 11.75 uW | 9.80 uW | 16.56 uW | adc_dc |
-| Interface cell power (logic supply), reported | | 2.57 uW | 2.08 uW | 3.54 uW | adc_dc |
-| Code shift between 2 MS/s and 250 kS/s, 4 inputs | at most 1 LSB | | | 0 | adc_speed |
-| Comparator offset sigma, 40 samples | at most 3 mV | 0.920 mV | 0.909 mV | **0.948 mV** | comp_offset |
-| Comparator offset shift over 0.45 to 0.55 V common mode, worst sample | at most 0.44 mV (plan) | 0.047 mV | **0.078 mV** | 0.047 mV | comp_offset |
-| Bottom plate or reservoir beyond a rail | at most 0.1 V (plan) | **0.150 V (unmet)** | 0.148 V (unmet) | 0.143 V (unmet) | adc_dc |
-| Reservoir shortfall after refilling, as step error | at most 0.25 LSB (plan) | 0.154 | **0.221** | 0.107 | adc_dc |
-| Bottom-plate load, 256-unit bit | at most 28 fF (plan) | 31.27 fF (unmet) | 31.31 fF (unmet) | **31.52 fF (unmet)** | adc_dc |
-| Bottom-plate load, 128-unit bit | at most 14 fF (plan) | 19.23 fF (unmet) | 19.25 fF (unmet) | **19.36 fF (unmet)** | adc_dc |
-| Measured C_T | | 1396.5 fF | 1496.4 fF | 1298.2 fF | adc_dc |
-| Full scale, differential | | +/-0.865 V | +/-0.874 V | +/-0.853 V | adc_dc |
-| Top-plate common mode at the firings | | 0.475 to 0.500 V | 0.475 to 0.501 V | 0.477 to 0.500 V | adc_dc |
+| Figure | Limit | tt | slow_cold | fast_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| SNDR, 4096-point tone at 995.6 kHz, -0.5 dBFS | at least 56 dB (stretch 58) | 60.68 dB | **60.42 dB** | **60.41 dB** | model | model |
+| DNL at 2 MS/s | at most 0.7 LSB | 0.387 LSB | **0.533 LSB** | 0.292 LSB | model | model |
+| DNL at 250 kS/s | at most 0.7 LSB | 0.419 LSB | **0.452 LSB** | 0.292 LSB | model | model |
+| INL, both speeds (stretch) | at most 1 LSB | 0.458 LSB | **0.563 LSB** | 0.426 LSB | model | model |
+| Tone codes that differ between Verilator and Icarus | 0 | 0 | 0 | 0 | model | model |
+| Model against transistors, mean absolute code difference, 8 DC inputs | at most 1 LSB | **1.000** | 0.625 | 0.750 | model and transistors | adc_dc |
+| SNDR, 32-point coherent tone at 937.5 kHz, -0.21 dBFS | at least 56 dB | 61.00 dB | | | transistors | adc_sine |
+| Code error against the closed form, 8 DC inputs | at most 3 LSB | **3** | **3** | 2 | transistors | adc_dc |
+| Valid conversions of 8 | 8 | 8 | 8 | 8 | transistors | adc_dc |
+| Analog power (VDDA, VRP, VRN, VCM) at 2 MS/s | at most 70 uW | 11.78 uW | 9.82 uW | 16.56 uW | transistors | adc_dc |
+| Interface cell power (logic supply), reported | | 2.57 uW | 2.08 uW | 3.54 uW | transistors | adc_dc |
+| Code shift between 2 MS/s and 250 kS/s, 4 inputs | at most 1 LSB | | | 0 | transistors | adc_speed |
+| Comparator offset sigma, 40 samples | at most 3 mV | 0.920 mV | 0.909 mV | **0.948 mV** | schematic | comp_offset |
+| Comparator offset shift over 0.45 to 0.55 V common mode, worst sample | at most 0.44 mV (plan) | | **0.078 mV** | | schematic | comp_offset |
+| Bottom plate or reservoir beyond a rail | at most 0.1 V (plan) | **0.154 V (unmet)** | 0.152 V (unmet) | 0.149 V (unmet) | transistors | adc_dc |
+| Reservoir shortfall after refilling, as step error | at most 0.25 LSB (plan) | 0.172 | **0.244** | 0.122 | transistors | adc_dc |
+| Bottom-plate load, 256-unit bit | at most 28 fF (plan) | 31.27 fF (unmet) | 31.31 fF (unmet) | **31.52 fF (unmet)** | transistors | adc_dc |
+| Bottom-plate load, 128-unit bit | at most 14 fF (plan) | 19.23 fF (unmet) | 19.25 fF (unmet) | **19.36 fF (unmet)** | transistors | adc_dc |
+| Measured C_T | | 1396.5 fF | 1496.4 fF | 1298.2 fF | extracted array | adc_dc |
+| Full scale, differential | | +/-0.865 V | +/-0.874 V | +/-0.853 V | extracted array | adc_dc |
 
 Rows marked plan hold budgets of the plan in the project's own rows; the
 others hold the specification's limits, the comparator offset at slow_cold
 and fast_hot by a row of the project's own with the same limit, and the
-interface power is reported. adc_dc's codes at tt are 192 316 446
-568 697 826 73 950 for the closed-form codes 194 317 445 568 696 824 76
-947. The tone record has no code at 0 or 1023.
+interface power is reported. adc_dc's codes at tt are 192 316 445 568 697
+826 73 950 for the closed-form codes 194 317 445 568 696 824 76 947, and
+the model's 193 317 446 567 696 825 74 949. The tone record has no code at
+0 or 1023.
+
+The logic rows of the same run are these. The logic bench and the reset
+test have no transistor corner; the flow times the routed sar_ctrl at the
+kit's slow and fast Liberty corners with a 5% derate and reports power at
+the typical one, with every net toggling at 0.1 of the clock.
+
+| Figure | Limit | Result | Bench |
+|---|---|---|---|
+| Failed checks of the self-checking bench, Verilator and Icarus | 0 | 0 | logic |
+| Outputs unknown after reset, Icarus | 0 | 0 | logic |
+| Worst setup slack, slow and fast corners | at least 0 ns | 3.987 ns (slow) | flow |
+| Worst hold slack, slow and fast corners | at least 0 ns | 0.128 ns (fast) | flow |
+| Routing DRC, antenna, slew, capacitance and fanout violations | 0 | 0 | flow |
+| Logic power at 32 MHz, reported | | 134.8 uW | flow |
+| Cells and cell area after synthesis | | 204 cells, 4,130 um2 | flow |
 
 The block rows of signoff/blocks.toml, from the same run, are these.
 
@@ -109,31 +132,36 @@ The block rows of signoff/blocks.toml, from the same run, are these.
 | Comparator output edges near the sampling edge | 0 | 0 | every corner | comp_speed |
 | Comparator energy a decision | at most 0.5 pJ | 0.378 pJ | tt | comp_speed |
 | Comparator noise (.noise estimate) | at most 0.5 mV rms | 0.119 mV rms | fast_hot | comp_noise |
-| Unit capacitor sigma/mean, 40 samples | at most 0.87 % | 0.719 % | slow_cold | cap_match |
-| 256-unit capacitor sigma/mean, 40 samples (stretch) | at most 0.054 % | 0.060 % (missed) | slow_cold | cap_match |
-| DAC step settled 12 ns after the step | at most 0.25 LSB | 0.153 LSB | slow_cold | slice_slow |
+| Unit capacitor sigma/mean, 40 samples | at most 0.87 % | 0.741 % | slow_cold | cap_match |
+| 256-unit capacitor sigma/mean, 40 samples (stretch) | at most 0.054 % | 0.049 % | slow_cold | cap_match |
+| DAC step settled 12 ns after the step | at most 0.25 LSB | 0.141 LSB | slow_cold | slice_slow |
 | Break-before-make gap | at least 0 ns | 0.130 ns | fast_hot | slice_switch |
-| Reservoir droop over a slow conversion | at most 0.05 LSB | 0.042 LSB | ff_low_hot; 0.041 at fast_hot | slice_slow |
-| Plate recovery after the comparator's kick | at most 0.25 LSB | 0.053 LSB | slow_cold | slice_fast |
-| Slice worst terminal pair, comparator firing | at most 1.32 V | 1.474 V (unmet) | fast_hot; 1.473 V at ff_wcs | slice_fast |
+| Reservoir droop over a slow conversion | at most 0.05 LSB | 0.041 LSB | ff_low_hot | slice_slow |
+| Plate recovery after the comparator's kick | at most 0.25 LSB | 0.024 LSB | slow_cold | slice_fast |
+| Slice worst terminal pair, comparator firing | at most 1.32 V | 1.473 V (unmet) | ff_wcs | slice_fast |
 | Slice's own share of the 256-unit plate load (stretch) | at most 10 fF | 5.23 fF | fast_hot | slice_load |
-| Major-carry error of the extracted weights | within 0.25 LSB | -0.16 LSB | every corner | array_ac |
-| Array area, DAC, dummy ring and reservoirs | at most 55,200 um2 | 53,607 um2 | | cap_array layout |
+| Major-carry error of the extracted weights | within 0.25 LSB | -0.16 LSB | fast_hot | array_ac |
+| Array area, DAC, dummy ring and reservoirs | at most 55,200 um2 | 52,985 um2 | | cap_array layout |
 
 ff_low_hot (MOS ff, 1.08 V, 85 C, passives bcs) and ff_wcs (MOS ff,
 1.32 V, 85 C, passives wcs) are crossings of the ranges kept as corners of
 the rows that bind there; doc/corners.rst gives every block bench at the
 crossings. cap_array.toml ends in SIGNOFF PASS: zero DRC errors in the
 kit's KLayout deck, an LVS match, the extraction, the area and carry rows,
-and its planted fault caught. blocks.toml and dalreso.toml end in SIGNOFF
-OPEN: all that failed stands in signoff/pending, which CI prints. That list
-also holds the parts not built yet (the model, the logic bench and the
-flow).
+and its planted fault caught. blocks.toml ends in SIGNOFF OPEN: what failed
+stands in signoff/pending, which CI prints. dalreso.toml ended in SIGNOFF
+FAIL in the CI run: the model rows read as not measured because of the tt
+seed 3 run, and so the reservoir fault was judged unable to fail dnl_fast,
+although its nine runs gave DNL 4.8 to 5.3 LSB. The fix of doc/failures.rst
+6.8 came after the run and was checked by `signoff sim` of the model bench
+at tt alone; a whole .ci/run of this version has not been made yet. doc/datasheet.rst gives the
+converter as a datasheet, with the plots below.
 
 ![cap_array](doc/cap_array.png)
 
 The layout plot is drawn by `make layout-png` from the GDS that
-layout/cap_array.tcl writes (`make layout`).
+layout/cap_array.tcl writes (`make layout`); the datasheet plots by
+`make plots` from the output of a run of signoff/dalreso.toml.
 
 ## 3. Use
 
@@ -151,12 +179,16 @@ The sign-off is the `signoff` command, a tool that the project needs and
 does not contain. It judges every row of the configurations in signoff/ at
 the corners the rows name. Only a last line of SIGNOFF PASS is signed off;
 SIGNOFF OPEN means that all that failed stands in signoff/pending. ngspice,
-Icarus Verilog, Magic, netgen, KLayout, make and the IHP SG13G2 kit under
-$PDK_ROOT are needed as well. .ci/run installs pytest and numpy from PyPI.
+Icarus Verilog, Verilator, Yosys, OpenROAD with the kit's flow scripts,
+Magic, netgen, KLayout, make and the IHP SG13G2 kit under $PDK_ROOT are
+needed as well. .ci/run installs pytest and numpy from PyPI, and
+`make plots` installs matplotlib.
 
 Other make targets are `array` (writes the reservoir sizes and the unit
 instances into cap_array and the size table of the layout script),
-`layout`, `layout-png`, `test` (pytest) and `signoff`.
+`layout`, `layout-png`, `model` (the model bench in Verilator and Icarus),
+`logic` (the logic bench and reset test), `flow` (the OpenROAD flow of
+sar_ctrl), `plots`, `test` (pytest) and `signoff`.
 `python3 bench/crossings.py BENCH...` runs block benches at the crossings
 outside CI (doc/corners.rst).
 
@@ -190,51 +222,60 @@ simulate at reltol 1e-4 with xtrtol=3 (bench/converter.inc), which gave the
 same eight adc_dc codes at tt as trtol 1; a segment that stops with too
 small a timestep runs again at trtol 1 (doc/failures.rst 1.9).
 
+The model bench runs its block runs side by side as well: the three
+capacitance runs, comp_offset at its seed, boot_leak, slice_slow, comp_noise
+and the steps run of the assembled macro, which alone takes about four
+minutes at trtol 3. It then runs the model: the tone in Verilator and in
+Icarus and a ramp at each speed.
+
 The times below are from the CI run, on 8 cores. The whole .ci/run took
-28.8 minutes of wall time and 185 minutes of user CPU time as the shell's
-`time` counts it; the second run took 29.3 minutes, with adc_speed at
-1187 s (again one segment run twice) and adc_sine at 866 s. CPU time is what the
-command benches print (all their ngspice runs); a deck bench is one ngspice
-run, whose CPU time is close to its wall time, which the table gives.
+92.9 minutes of wall time and 309 minutes of user CPU time as the
+shell's `time` counts it. CPU time is what the command benches print (all
+their ngspice and model runs); a deck bench is one ngspice run, whose CPU
+time is close to its wall time, which the table gives.
 
 | Bench | Kind | Corner | Wall time | CPU time |
 |---|---|---|---|---|
-| adc_dc | command: 3 capacitance runs, 3 segments | tt, slow_cold, fast_hot | 451, 470, 456 s | 1056, 1075, 1039 s |
-| adc_speed | command: 3 capacitance runs, 5 segments | fast_hot | 1149 s (one segment ran again at trtol 1) | 2481 s |
-| adc_sine | command: 3 capacitance runs, 8 segments | tt | 809 s | 3794 s |
-| comp_offset | deck, 40 samples a corner | tt, slow_cold, fast_hot | at most 10, 18, 17 s a sample; 375, 637, 403 s in all | |
-| comp_speed | deck | tt, slow_cold, fast_hot | 52, 53, 70 s | |
-| boot_stress | deck | each of four corners | 18 to 19 s | |
-| boot_leak, boot_settle, comp_noise | decks | their corners | 21, 10, 3 s | |
-| slice_fast, slice_slow | decks | their corners | 34 to 50 s | |
-| slice_switch, slice_load | decks | three corners | 6 to 13 s | |
-| cap_match | deck, 40 samples a corner | three corners | 1 s a sample | |
-| array_ac | deck | three corners | 1 s | |
-| cap_array extraction, DRC, LVS | signoff | | 13 to 14 s each | |
+| adc_dc | command: 3 capacitance runs, 3 segments, model block runs and model | tt, slow_cold, fast_hot | 513, 539, 512 s | 1306, 1325, 1287 s |
+| adc_speed | command: 3 capacitance runs, 5 segments | fast_hot | 856 s | 2427 s |
+| adc_sine | command: 3 capacitance runs, 8 segments | tt | 843 s | 3773 s |
+| model | command: 3 capacitance runs, 5 block runs, 4 model runs; 3 seeds a corner | tt, slow_cold, fast_hot | 283 to 311 s a seed | 347 to 368 s a seed |
+| logic | command: bench and reset test in Verilator and Icarus | none | 9 s | 13 s |
+| flow | command: OpenROAD flow of sar_ctrl and its reports | none | 142 s | 89 s |
+| comp_offset | deck, 40 samples a corner | tt, slow_cold, fast_hot | 8 to 18 s a sample | |
+| comp_speed | deck | tt, slow_cold, fast_hot | 52, 53, 55 s | |
+| boot_stress | deck | each of four corners | 19 to 23 s | |
+| boot_leak, boot_settle, comp_noise | decks | their corners | 21, 10, 2 s | |
+| slice_fast, slice_slow | decks | their corners | 28 to 31 s | |
+| slice_switch, slice_load | decks | three corners | 3 to 10 s | |
+| cap_match | deck, 40 samples a corner | three corners | 1 s a sample or less | |
+| cap_array extraction, DRC, LVS and array_ac | signoff | | 29 s for the configuration | |
 
 The configurations run side by side: dalreso with three runs at a time,
-blocks with two and cap_array with one (Makefile). adc_speed's 19.2
-minutes pass the 15-minute aim for one run, and stand in signoff/pending.
-Magic extracted the bare unit array (both sides' DAC units and the dummy
-ring, every piece labelled, no wiring; `CAP_ARRAY_BARE=1` in
-layout/cap_array.tcl) in about 1 s, and the wired array in 14 s in the CI
-run, against the plan's 8 minutes.
+blocks with two and cap_array with one (Makefile). No run passed the
+15-minute aim; adc_speed ran no segment twice this time. The planted
+reservoir fault runs the model bench at every corner and seed of dnl_fast,
+nine runs one after another, which took 52 minutes and holds the
+whole run over the 30-minute aim (signoff/pending). Magic extracted the
+bare unit array (both sides' DAC units and the dummy ring, every piece
+labelled, no wiring; `CAP_ARRAY_BARE=1` in layout/cap_array.tcl) in about
+1 s, against the plan's 8 minutes.
 
 ## 6. Open items
 
-signoff/pending lists every row and part still open, with its best figure.
-In short: the bottom-plate dip below ground when the comparator fires
-(plate_rails), the bottom-plate load of the two largest bits, the terminal
-stress of the bootstrap switch and of the slice at fast_hot and ff_wcs,
-adc_speed's wall time, and the parts not built yet: the real-number model
-and the rows that it makes (sndr, dnl_fast, dnl_slow, model_agreement),
-the logic bench, the reset test and the flow with its rows, and the last
-two planted faults. code_error meets its limit at tt and slow_cold with no
-margin (3 LSB of 3).
+signoff/pending lists every row still open, with its best figure: the
+bottom-plate dip below ground when the comparator fires (plate_rails), the
+bottom-plate load of the two largest bits, the terminal stress of the
+bootstrap switch and of the slice at fast_hot and ff_wcs, and the wall time
+of the whole CI run. code_error meets its limit at tt and slow_cold with no
+margin (3 LSB of 3), and model_agreement at tt (1 LSB of 1): the model's
+codes lie one LSB nearer mid-scale than the transistors' at every input
+but one, as a model gain a few tenths of a percent low would give; its
+source is not found yet.
 
 ## 7. Documents
 
 doc/design_review.rst holds the review of the plan and what covers each
 finding. doc/failures.rst holds each design failure met, with its cause and
 fix. doc/corners.rst holds the block benches at the crossings of the
-ranges.
+ranges. doc/datasheet.rst is the converter's datasheet.
