@@ -279,8 +279,9 @@ The full scale is +/-G (512 C_u / C_T)(VRP - VRN), so it follows the
 corner's measured C_T. The tone of the model reads about -0.2 dBFS in codes
 at -0.5 dBFS of that full scale, and neither tone reaches code 0 or 1023.
 The analog power includes the charge drawn from VRP, VRN and VCM. The
-model's spectrum at its worst corner and its DNL and INL are shown in these
-plots.
+model's spectrum at its lowest SNDR (fast_hot, seed 3) and its DNL and INL
+at its largest DNL (slow_cold, seed 2), both from the CI run, are shown in
+these plots, which ``make plots`` draws from the runs' own records.
 
 .. image:: model_spectrum.png
 

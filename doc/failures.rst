@@ -463,7 +463,8 @@ named.
       gate to 1.19 V and its idle plate settled late.
    d. As c, with the divider at 12 fF for each micrometre of the switch
       (which leaves bits 8 and 7 as before): slice_settle 0.153, droop
-      0.042 and recovery 0.024 LSB, and the MSB step spread 0.21 mV over
+      0.042 and recovery 0.024 LSB (signoff sim of the slice benches at
+      their corners), and the MSB step spread 0.21 mV over
       the three slow_cold samples instead of 1.27 mV (steps runs of the
       samples' own decks). Taken.
 
@@ -477,9 +478,11 @@ named.
    bit 8's step but 0.6 to 1.6 % of bits 5 to 1. Fix: the sizing takes
    each bit's shortfall from the steps run at tt (SHORTFALL in the
    Makefile) and gives every bit the gain that brings its step in the
-   transistors to bit 8's. The reservoirs of bits 5 to 1 grew by 20 to
-   70 %, the reservoir unit went from 8.5 to 8.0 um, and the array's
-   bounding box from 53,602 to 52,985 um2 (area row, CI run of 2026-12-23).
+   transistors to bit 8's. The reservoirs of bits 5 to 1 grew by 24 to
+   75 % in capacitance and bit 0's shrank by 16 % (adc_dc at tt, CI runs
+   before and after), the reservoir unit went from 8.5 to 8.0 um, and the
+   array's bounding box from 53,602 to 52,985 um2 (area row, CI run of
+   2026-12-23).
 
 6.8 No operating point for the top-plate run of one mismatch sample
    In the CI run of 2026-12-23 the model bench stopped at tt, mismatch

@@ -5,9 +5,10 @@
 .subckt bit_slice botp botn resa resb vrp vrn vcm sample up dn vdda vssa units=256
 
 * ---------------------------------------------------------------- widths (um)
-* Every width follows the bit above a floor, and the slice's junctions on a connected
-* plate and its reservoir terminal stay near 0.04 C_u a unit (9.3 fF at 256,
-* 5.0 fF at 128, fast_hot), inside the bottom-plate load budget.
+* Every width follows the bit above a floor, and the slice's junctions on a
+* connected plate and its reservoir terminal stay near 0.04 C_u a unit
+* (9.3 fF at 256, 5.0 fF at 128, fast_hot), inside the bottom-plate load
+* budget.
 .param scale = {units/256}
 .param wpp = {max(0.3, 6*scale)}     $ precharge pair about 800 ohm at slow_cold
 .param wpn = {max(0.15, 2.6*scale)}

@@ -196,12 +196,14 @@ outside CI (doc/corners.rst).
 
 The unit capacitor is one 1.15 um square cap_cmim. On the extracted array
 C_8/256 is 2.324 fF at tt, TopMetal1 coupling included. Each reservoir
-ratio beta_k is sized bit by bit so that every bit has the same gain
-G = 0.985, in the closed form with each bit's bottom-plate load C_B,k
-(dalreso/closed_form.py), and `make array` writes the sizes. The sizing
-takes the drawn array as the block runs of adc_dc measure it at tt: 89 C_u
-of top-plate parasitic beside the 512 units of a side, and the loads of the
-Makefile. The loads measured now are 0.1 to 0.6 fF higher, since the
+ratio beta_k is sized bit by bit in the closed form with each bit's
+bottom-plate load C_B,k (dalreso/closed_form.py), and `make array` writes
+the sizes. Bit 8 has the gain G = 0.985, and every other bit the gain that
+brings its step in the transistors to bit 8's, from the share by which the
+steps run at tt found each step short of the form (SHORTFALL in the
+Makefile, doc/failures.rst 6.7). The sizing takes the drawn array as the
+block runs of adc_dc measure it at tt: 89 C_u of top-plate parasitic beside
+the 512 units of a side, and the loads of the Makefile. The loads measured now are 0.1 to 0.6 fF higher, since the
 crossbar PMOS were lengthened (doc/failures.rst 4.10), which moves no
 bit's step by more than 0.006 LSB in the per-bit form.
 
@@ -209,7 +211,8 @@ The full scale is +/-G (512 C_u/C_T)(VRP - VRN) with the corner's measured
 C_T and unit: +/-0.865 V at tt, +/-0.874 V at slow_cold and +/-0.853 V at
 fast_hot. With the measured C_B,k the printed closed form stays within
 1 LSB of the per-bit form at the adc_dc inputs at every corner
-(tests/test_forms.py on the capacitances of the CI run).
+(tests/test_forms.py on the capacitances that adc_dc printed in the CI
+run).
 
 ## 5. Benches and CPU time
 
