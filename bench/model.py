@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # model.py  --  block runs, then SNDR, DNL and INL of the model
 # ----------------------------------------------------------------------------
+import concurrent.futures
 import os
 import pathlib
 import sys
@@ -25,10 +26,14 @@ def main():
     seed = int(os.environ.get("SIGNOFF_SEED", "1"))
     label = "%s/seed%d" % (os.environ["SIGNOFF_CORNER"], seed)
 
-    # ---- block runs of the corner and seed
-    sizes, cpu = converter.measure_capacitances(run.header, run.netlist, run.folder)
-    blocks = model.block_jobs(run)
-    measures, cpu_blocks, _ = converter.run_segments(blocks)
+    # ---- block runs of the corner and seed, the capacitance runs beside
+    # the others
+    with concurrent.futures.ThreadPoolExecutor(1) as pool:
+        capacitance_runs = pool.submit(converter.measure_capacitances,
+                                       run.header, run.netlist, run.folder)
+        blocks = model.block_jobs(run)
+        measures, cpu_blocks, _ = converter.run_segments(blocks)
+        sizes, cpu = capacitance_runs.result()
     rows = model.parameters(run, sizes, dict(zip([name for _, _, name in blocks], measures)),
                             label)
     params = run.folder / "model_parameters.txt"

@@ -163,29 +163,35 @@ def bottom_plate_deck(header, netlist, frequency=1e6):
 
 
 # Directions of the bits in step_deck, MSB first, as a conversion of a zero
-# input sets them: 1 connects downward. The measured conversions run this
-# pattern and its mirror.
+# input sets them: 1 connects downward. The first conversion of both decks
+# runs this pattern; the measured one runs it (deck a) or its mirror (b).
 STEP_DIRECTIONS = [1, 0, 0, 0, 0, 0, 0, 0, 0]
 STEP_PATTERNS = [STEP_DIRECTIONS, STEP_DIRECTIONS, [1 - d for d in STEP_DIRECTIONS]]
 
 # The supplies are up at 100 ns and the reservoirs full well before the
-# first conversion, which only brings the boosted nodes up: its steps were
-# up to 150 mV off, while the third conversion's were within 6 uV of those
-# that follow a start at 406 ns.
+# first conversion, which only brings the boosted nodes up. In the earlier
+# three-conversion deck its steps were up to 150 mV off, while the third
+# conversion's were within 6 uV of those that follow a start at 406 ns.
+# Both decks now measure their second conversion, one conversion of the
+# same pattern after the first: at tt seeds 1 and 2 the mirrored steps so
+# measured were up to 55 uV (0.03 LSB, bit 8) smaller than those of the
+# third conversion of the earlier deck (signoff sim model --corner tt).
 STEP_START_S = 206.25e-9
 
 
-def step_deck(header, netlist):
-    """The whole macro, its logic replaced by sources, running three
+def step_deck(header, netlist, label):
+    """The whole macro, its logic replaced by sources, running two
     conversions of a zero input with the bits switched in fixed patterns.
 
     The first conversion brings every boosted node up as in a running
-    converter; the second and third switch each bit one way and then the
-    other. The top-plate difference just before each firing gives each
-    bit's step as the transistors make it, with the charge that its
-    switches inject and the comparator's kick.
+    converter; the second switches each bit one way (label 'a') or the
+    other ('b'). The two labels are two decks, run side by side. The
+    top-plate difference just before each firing gives each bit's step as
+    the transistors make it, with the charge that its switches inject and
+    the comparator's kick.
     """
-    starts = [STEP_START_S + n * conversion_s(False) for n in range(len(STEP_PATTERNS))]
+    patterns = [STEP_PATTERNS[0], STEP_PATTERNS["ab".index(label) + 1]]
+    starts = [STEP_START_S + n * conversion_s(False) for n in range(len(patterns))]
     edge = 10e-12
     levels = {}
 
@@ -193,7 +199,7 @@ def step_deck(header, netlist):
         levels.setdefault(name, []).append((rise + edge, fall + edge))
 
     pulse("ctl_precharge", -1.0, starts[0] + SAMPLE_CYCLES * CLOCK_S)
-    for n, (start, pattern) in enumerate(zip(starts, STEP_PATTERNS)):
+    for n, (start, pattern) in enumerate(zip(starts, patterns)):
         if n:
             pulse("ctl_precharge", start, start + SAMPLE_CYCLES * CLOCK_S)
         pulse("ctl_track", start, start + SAMPLE_CYCLES * CLOCK_S)
@@ -206,7 +212,7 @@ def step_deck(header, netlist):
 
     controls = ["ctl_track", "ctl_precharge", "ctl_comp_clk"]
     controls += ["ctl_up%d" % k for k in BITS] + ["ctl_dn%d" % k for k in BITS]
-    lines = ["* bit steps of the assembled converter", ".include %s" % header,
+    lines = ["* bit steps of the assembled converter, pattern %s" % label, ".include %s" % header,
              ".include %s" % netlist] + upper_levels() + [
              "vdda vdda 0 pwl(0 0 100n {vdd})", "vddd vddd 0 pwl(0 0 100n {vdd})",
              "vrefp vrp_pin 0 pwl(0 0 100n {vref})", "vrefn vrn_pin 0 0",
@@ -237,17 +243,17 @@ def step_deck(header, netlist):
               "save v(xadc.xcore.topp) v(xadc.xcore.topn)",
               tran_line(starts[-1] + conversion_s(False) + 10e-9),
               "let top = v(xadc.xcore.topp) - v(xadc.xcore.topn)"]
-    for label, start in (("a", starts[1]), ("b", starts[2])):
-        for decision in range(10):
-            at = start + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S - 0.3e-9
-            lines.append("meas tran step_%s%d find top at=%.6g" % (label, decision, at))
+    for decision in range(10):
+        at = starts[1] + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S - 0.3e-9
+        lines.append("meas tran step_%s%d find top at=%.6g" % (label, decision, at))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measured_steps(measures):
-    """Each bit's step in step_deck, MSB first, in volts: its size and the
-    shift that it gives the top plates whichever way it switches.
+    """Each bit's step in the two step decks, MSB first, in volts: its size
+    and the shift that it gives the top plates whichever way it switches.
+    measures: those of both decks together.
 
     A bit switched downward moves the top-plate difference by -(size) +
     shift, upward by +(size) + shift.

@@ -38,7 +38,8 @@ def block_jobs(run, noise=True):
     names = ["comp_offset", "boot_leak", "slice_slow"] + (["comp_noise"] if noise else [])
     jobs = [(block_deck(name, run.header, run.netlist), run.folder / name, name)
             for name in names]
-    return jobs + [(converter.step_deck(run.header, run.netlist), run.folder / "steps", "steps")]
+    return jobs + [(converter.step_deck(run.header, run.netlist, label), run.folder / name, name)
+                   for label, name in (("a", "steps_a"), ("b", "steps_b"))]
 
 
 def leakage_fit(measures, vcm):
@@ -97,10 +98,10 @@ def parameters(run, sizes, blocks, label, noise=True):
     # charge that its switches and the comparator put on the top plates.
     designed = closed_form.steps(sizes["caps"], sizes["c_total"], sizes["betas"], run.vref,
                                  form="array", loads=sizes["loads"])
-    made, shifts = converter.measured_steps(blocks["steps"])
+    made, shifts = converter.measured_steps({**blocks["steps_a"], **blocks["steps_b"]})
     for k, form, size, shift in zip(converter.BITS, designed, made, shifts):
-        rows += [("inject%d" % k, form - size, label + "/steps"),
-                 ("shift%d" % k, shift, label + "/steps")]
+        rows += [("inject%d" % k, form - size, label + "/steps_a_b"),
+                 ("shift%d" % k, shift, label + "/steps_a_b")]
 
     # Every reservoir refills through the two 1 kohm reference pins; the
     # switches' own resistance is left out of this estimate.
