@@ -55,7 +55,9 @@ xln   loadn  outn  vdda  vssa  sg13g2_buf_1
 .csparam widesteps  = {wide_steps}
 .csparam nearspan   = {near}
 .csparam nearsteps  = {near_steps}
-.option method=gear reltol=1e-4
+* trtol 3 as in the converter decks: at 7, 3 of 80 samples stopped with too
+* small a timestep at the clock buffer (doc/failures.rst 2.10)
+.option method=gear reltol=1e-4 trtol=3
 .save v(outp) v(outn) v(xdut.done)
 
 .control

@@ -176,11 +176,54 @@ named.
    in comp_speed). Late in a conversion the top plates have little
    capacitance to ground, so connected plates dip to -0.1495 V at tt and
    -0.1477 V at slow_cold (adc_dc, CI run of 2026-12-23), against the 0.1 V
-   rail margin. A 35 fF MIM from each input to
-   the tail-enable node cut the dip in comp_speed from 35 to 16 mV at tt,
-   but raised the energy to 0.49 pJ, widened the slow_cold offset shift over
-   0.35 to 0.8 V to 0.82 mV, and made comp_speed stop at fast_hot with a
-   time step too small. It was not taken.
+   rail margin (row plate_rails). Three attempts:
+
+   1. A 35 fF MIM from each input to the tail-enable node cut the dip in
+      comp_speed from 35 to 16 mV at tt, but raised the energy to 0.49 pJ,
+      widened the slow_cold offset shift over 0.35 to 0.8 V to 0.82 mV, and
+      made comp_speed stop at fast_hot with a time step too small. It was
+      not taken.
+   2. A narrower input pair, since most of the kick is the pair's
+      gate-drain overlap as its drains fall: 30 um a side in place of 80 um
+      halves the kick (19.0 mV at tt, 19.8 mV at slow_cold, 17.8 mV at
+      fast_hot in comp_speed; 26.5 mV at 50 um), decides faster (3.24 ns at
+      tt, 3.83 ns at slow_cold) and takes 0.312 pJ at tt. The offset sigma
+      rises to 1.38 mV at tt and 1.39 mV at fast_hot, the shift over 0.45 to
+      0.55 V to 0.156 mV, the noise estimate to 187 uV at fast_hot, and C_T
+      falls from 1396.5 to 1327.2 fF at tt (signoff sim of comp_speed,
+      comp_offset, comp_noise and adc_dc). plate_rails then read 0.0999 V at
+      tt, 0.0889 V at fast_hot and 0.1397 V at slow_cold (adc_dc, signoff
+      sim). Taken. Pairs of 32 and 40 um stopped comp_speed with too small a
+      timestep at the clock buffer at one corner each, and 30 um stopped 3 of
+      80 comp_offset samples the same way at slow_cold and fast_hot until
+      that deck took trtol 3, as the converter decks do (2.10). The top-plate
+      parasitic fell from 89 to 59 C_u; in the per-bit form with the
+      capacitances of tests/cases/capacitances_tt.txt that moves no bit's
+      gain against bit 8 by more than 0.0006, so the array was not resized.
+   3. A 20 um pair (16.0 mV of kick at tt, 14.2 mV at slow_cold): the lowest
+      connected plate in the counted conversions at slow_cold rose from
+      -0.080 to -0.062 V, but plate_rails stayed at 0.139 V (adc_dc, signoff
+      sim), and 2 of 40 comp_offset samples at tt stopped with too small a
+      timestep at trtol 7. Not taken.
+
+   What is left at slow_cold is not the kick. The lowest point, at every
+   input, is 1.1 ns into the first counted conversion, where its sampling
+   starts from plates that the conversion after power-up left low: in that
+   conversion the top-plate common mode falls from 0.50 to about 0.40 V when
+   bit 8 switches (0.497 V in the counted conversions), and the connected
+   plates sit 0.09 to 0.12 V below ground until sampling. That conversion
+   runs its VCM switches without the boost (the boost needs a release to
+   start, spice/bit_slice.spice); that this is the cause is not shown. Its
+   code is never given (DRDY stays low), but its plates are on the chip.
+   Best figure: 0.1397 V at slow_cold.
+
+2.10 Comparator offset samples stopped by too small a timestep
+   With the 30 um pair, 3 of 80 comp_offset samples at slow_cold and
+   fast_hot stopped at the first clock edge with a timestep too small at
+   the clock buffer's inner node. Cause: not found; the same samples ran
+   with the 80 um pair. Fix: comp_offset runs at trtol 3, as the converter
+   decks do (1.9); all 120 samples then ran, offset sigma 1.383 mV at tt,
+   1.379 mV at slow_cold and 1.392 mV at fast_hot (signoff sim).
 
 3. Bootstrap switch
 -------------------

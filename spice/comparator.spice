@@ -52,16 +52,18 @@ xdecap       bias        vssa        cap_cmim w=10u l=10u
 * ---------------------------------------------------------------- input stage
 xtail        tail        tailon      sink        vssa  sg13_lv_nmos w=4u    l=0.13u ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 xsink        sink        bias        vssa        vssa  sg13_lv_nmos w=5u    l=1u    ng=1 as=1.7p    ad=1.7p    ps=10.68u  pd=10.68u   $ about 27 uA at tt
-xin_p        da          inp         tail        vssa  sg13_lv_nmos w=80u   l=0.5u  ng=2 as=27.2p   ad=15.2p   ps=161.4u  pd=80.76u   $ weak inversion at the tail current
-xin_n        db          inn         tail        vssa  sg13_lv_nmos w=80u   l=0.5u  ng=2 as=27.2p   ad=15.2p   ps=161.4u  pd=80.76u
+xin_p        da          inp         tail        vssa  sg13_lv_nmos w=30u   l=0.5u  ng=2 as=10.2p   ad=5.7p   ps=61.4u  pd=30.76u   $ 30 um: about half the kick of 80 um (doc/failures.rst 2.9)
+xin_n        db          inn         tail        vssa  sg13_lv_nmos w=30u   l=0.5u  ng=2 as=10.2p   ad=5.7p   ps=61.4u  pd=30.76u   $ weak inversion at the tail current
 
 * ---------------------------------------------------------------- regeneration
 * At a high common mode the pair leaves saturation soon after the latch
 * starts, and the latch NMOS mismatch then reaches the input with less
 * gain. The pair is wide, which keeps it in weak inversion and puts its
 * drain capacitance against the latch nodes, and the latch PMOS are weak.
-* Together they hold the offset shift within 0.25 LSB from 0.35 to 0.8 V,
-* except at slow_cold above about 0.75 V.
+* At 80 um a side they held the offset shift within 0.25 LSB from 0.35 to
+* 0.8 V, except at slow_cold above about 0.75 V. At 30 um the shift over
+* the 0.45 to 0.55 V list is at most 0.156 mV (comp_offset, 40 samples a
+* corner); the wider range was not run again.
 xlatch_na    xa          xb          da          vssa  sg13_lv_nmos w=4u    l=0.5u  ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 xlatch_nb    xb          xa          db          vssa  sg13_lv_nmos w=4u    l=0.5u  ng=1 as=1.36p   ad=1.36p   ps=8.68u   pd=8.68u
 xlatch_pa    xa          xb          vdda        vdda  sg13_lv_pmos w=0.5u  l=0.5u  ng=1 as=0.17p   ad=0.17p   ps=1.68u   pd=1.68u
