@@ -12,6 +12,10 @@ SIGNOFF ?= signoff
 # MSB first. The loads were measured before the crossbar PMOS were drawn at
 # 0.26 um; they now measure 0.1 to 0.6 fF more, which moves no bit's step
 # by more than 0.006 LSB in the per-bit form, so the array was not resized.
+# The parasitic of 89 units was measured with the 80 um comparator pair; with
+# the 30 um pair it is 59 at tt, which moves no bit's gain against bit 8 by
+# more than 0.0006 in the per-bit form (doc/failures.rst 2.9), so the array
+# was not resized for that either.
 UNIT      = 2.3236
 PARASITIC = 89.0
 LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
@@ -20,8 +24,9 @@ LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 # charge that its switches put on the plates, nearly the same in volts for
 # every bit, so a larger share of the small bits' steps. The figures, in %
 # and MSB first, are from the steps run of the model's block runs at tt with
-# mismatch off (dalreso/converter.py), on the array drawn before this
-# correction. Bit 8 keeps G and bit k is sized for G (1 - s_8) / (1 - s_k).
+# mismatch off (dalreso/converter.py, then one deck of three conversions,
+# now two decks of two), on the array drawn before this correction and
+# with the 80 um comparator pair. Bit 8 keeps G and bit k is sized for G (1 - s_8) / (1 - s_k).
 SHORTFALL = 0.11,0.17,0.20,0.64,0.75,1.55,1.63,1.23,-0.71
 
 RTL_SIM = build/rtl/sar_ctrl

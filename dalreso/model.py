@@ -26,11 +26,18 @@ RAMP_OVERDRIVE = 1.03
 # Block runs
 # ============================================================================
 
+# ngspice's own trtol, written out in a deck that sets none, so that a
+# block run stopped by too small a timestep runs once more at trtol 1 as a
+# converter segment does (doc/failures.rst 6.9).
+DEFAULT_TRTOL = ".option method=gear trtol=7"
+
+
 def block_deck(name, header, netlist):
     """A plain bench deck of the project with the corner's header and cells."""
     lines = (ROOT / "bench" / (name + ".sp")).read_text().splitlines()
+    own = any(line.startswith(".option") and "trtol=" in line for line in lines)
     return "\n".join([lines[0], ".include %s" % header, ".include %s" % netlist]
-                     + lines[1:]) + "\n"
+                      + ([] if own else [DEFAULT_TRTOL]) + lines[1:]) + "\n"
 
 
 def block_jobs(run, noise=True):

@@ -305,8 +305,11 @@ it at tt: a unit of 2.324 fF with its TopMetal1 coupling, 89 units of
 top-plate parasitic beside the 512 of a side, the loads of the Makefile,
 and each bit's step shortfall, the share by which its step in the
 transistors falls short of the per-bit form (the steps run of the model's
-block runs at tt with mismatch off, on the array drawn before this
-correction; doc/failures.rst 6.7). Bits 8 to 3 are whole 8.0 um units,
+block runs at tt with mismatch off, then one deck of three conversions, on
+the array drawn before this correction; doc/failures.rst 6.7). The 89 units were measured with the
+80 um comparator pair; with the 30 um pair they are 59 at tt, which moves
+no bit's gain against bit 8 by more than 0.0006 in the per-bit form
+(doc/failures.rst 2.9), so the array was not resized. Bits 8 to 3 are whole 8.0 um units,
 bits 2 to 0 one MIM each. The sizes are given in this table.
 
 .. list-table::
@@ -439,8 +442,9 @@ parameter with its source, which this table lists.
      - slice_slow
      - bits 8 and 7 measured; bits 6 to 0 take bit 7's share
    * - inject_k, shift_k
-     - steps (the assembled macro, its logic replaced by sources)
-     - each bit's step shortfall and shift, switched both ways
+     - steps_a and steps_b (the assembled macro, its logic replaced by
+       sources)
+     - each bit's step shortfall and shift, switched one way in each run
    * - recharge_tau
      - array and the reference pins
      - an estimate: 2 kohm times the sum of C_R,k, switches left out

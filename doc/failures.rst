@@ -538,3 +538,14 @@ named.
    and at sample 1 the top plates moved by 0.08 fF and the bottom-plate
    loads not at all; the model bench at tt then gave all three seeds
    (signoff sim).
+
+6.9 A block run of the model bench stopped by too small a timestep
+   In the whole .ci/run of 2026-12-23 on the 30 um comparator pair, the
+   slice_slow block run of the model bench at fast_hot, seed 1, stopped at
+   2.636 us with a timestep too small at node vrp, so the model rows at
+   fast_hot read as not measured, and the reservoir fault's check failed
+   with them, as in 6.8. Cause: the plain bench decks run at ngspice's trtol of 7 and, setting no trtol, had no stricter rerun. Fix:
+   model.block_deck writes trtol=7 into a deck that sets none, so the rerun
+   at trtol 1 of dalreso/converter.py applies to block runs as to segments
+   (tests/test_rerun.py). That run's deck, run by hand at trtol 1 and at
+   trtol 3, completed with droop shares of 1.8195e-4 and 1.8206e-4.

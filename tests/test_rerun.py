@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from dalreso import converter, ngspice  # noqa: E402
+from dalreso import converter, model, ngspice  # noqa: E402
 
 
 def test_strict_deck_drops_xtrtol_only():
@@ -22,6 +22,15 @@ def test_strict_deck_sets_plain_trtol_to_one():
     assert converter.strict_deck(deck) == "* t\n.option method=gear reltol=1e-4 trtol=1\nr1 a 0 1k\n"
     assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=1\n") is None
     assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=12\n").endswith("trtol=1\n")
+
+
+def test_block_deck_runs_again_at_trtol_one():
+    for name in ("slice_slow", "comp_offset"):
+        deck = model.block_deck(name, "header.spice", "cells.spice")
+        strict = converter.strict_deck(deck)
+        assert strict is not None
+        assert "trtol=7" not in strict and "trtol=3" not in strict
+        assert "trtol=1" in strict
 
 
 def fake_run(failures):

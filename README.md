@@ -203,7 +203,10 @@ brings its step in the transistors to bit 8's, from the share by which the
 steps run at tt found each step short of the form (SHORTFALL in the
 Makefile, doc/failures.rst 6.7). The sizing takes the drawn array as the
 block runs of adc_dc measure it at tt: 89 C_u of top-plate parasitic beside
-the 512 units of a side, and the loads of the Makefile. The loads measured now are 0.1 to 0.6 fF higher, since the
+the 512 units of a side, and the loads of the Makefile. The parasitic was
+89 C_u with the 80 um comparator pair; with the 30 um pair it is 59 C_u,
+which moves no bit's gain against bit 8 by more than 0.0006 in the per-bit
+form (doc/failures.rst 2.9), so the array was not resized. The loads measured now are 0.1 to 0.6 fF higher, since the
 crossbar PMOS were lengthened (doc/failures.rst 4.10), which moves no
 bit's step by more than 0.006 LSB in the per-bit form.
 
@@ -227,8 +230,9 @@ small a timestep runs again at trtol 1 (doc/failures.rst 1.9).
 
 The model bench runs its block runs side by side as well: the three
 capacitance runs, comp_offset at its seed, boot_leak, slice_slow, comp_noise
-and the steps run of the assembled macro, which alone takes about four
-minutes at trtol 3. It then runs the model: the tone in Verilator and in
+and the two steps runs of the assembled macro, one for each direction of
+the bits, each a warm-up conversion and a measured one, which take about
+three minutes at trtol 3. It then runs the model: the tone in Verilator and in
 Icarus and a ramp at each speed.
 
 The times below are from the CI run, on 8 cores. The whole .ci/run took
