@@ -8,7 +8,13 @@ Crossings of the ranges
 The converter is signed off at tt, slow_cold (MOS ss, 1.08 V, -40 C,
 passives wcs) and fast_hot (MOS ff, 1.32 V, 85 C, passives bcs). The ranges
 of the specification allow three more crossings, and each block's short
-benches were run once at each of them, outside CI:
+benches were run once at each of them, outside CI. Those runs were made
+with the comparator's 80 um input pair; since it was narrowed to 30 um
+(doc/failures.rst 2.9) the comparator benches and the benches that fire a
+comparator beside their block (slice_fast, slice_slow, boot_settle,
+boot_stress) have run again only at the corners of blocks.toml, which
+include ff_low_hot and ff_wcs for the rows that bind there, and not at
+every crossing below.
 
 .. list-table::
    :header-rows: 1

@@ -125,11 +125,9 @@ abandons it without a DRDY.
 -----------------------------
 
 The converter is signed off at three corners, which this table defines.
-The figures below are from the CI run of 2026-12-23 (a whole run of
-.ci/run on a fresh clone, which ran ``signoff run`` on every configuration
-in signoff/), except the model figures at tt, which combine two seeds of
-that run with three seeds of a ``signoff sim`` run of the model bench made
-after a fix to its top-plate run (doc/failures.rst 6.8).
+The figures below are from the CI run of 2026-12-23, on commit 3697cf6 (a whole run
+of .ci/run on a fresh clone, which ran ``signoff run`` on every
+configuration in signoff/).
 
 .. list-table::
    :header-rows: 1
@@ -180,33 +178,33 @@ array). The main characteristics are given in this table.
      -
    * - Full scale, differential, V
      -
-     - +/-0.865
-     - +/-0.874
-     - +/-0.853
+     - +/-0.910
+     - +/-0.916
+     - +/-0.902
      - extracted array
    * - SNDR, 995.6 kHz tone at -0.5 dBFS, 4096 codes, dB
      - at least 56
-     - 60.68
-     - 60.42
-     - 60.41
+     - 60.36
+     - 60.13
+     - 60.34
      - model
    * - DNL at 2 MS/s, LSB
      - at most 0.7
-     - 0.387
-     - 0.533
-     - 0.292
+     - 0.455
+     - 0.552
+     - 0.342
      - model
    * - DNL at 250 kS/s, LSB
      - at most 0.7
-     - 0.419
-     - 0.452
-     - 0.292
+     - 0.439
+     - 0.520
+     - 0.354
      - model
    * - INL, LSB
      - at most 1 (stretch)
-     - 0.458
-     - 0.563
-     - 0.426
+     - 0.540
+     - 0.660
+     - 0.409
      - model
    * - Missing codes
      - none
@@ -216,20 +214,20 @@ array). The main characteristics are given in this table.
      - model
    * - SNDR, 937.5 kHz tone, 32 codes, dB
      - at least 56
-     - 61.00
+     - 60.54
      -
      -
      - transistors
    * - Code error against the closed form, 8 DC inputs, LSB
      - at most 3
      - 3
-     - 3
+     - 2
      - 2
      - transistors
    * - Model against transistors, mean code difference, LSB
      - at most 1
-     - 1.000
      - 0.625
+     - 0.125
      - 0.750
      - model and transistors
    * - Code shift, 2 MS/s against 250 kS/s, 4 inputs, LSB
@@ -240,26 +238,26 @@ array). The main characteristics are given in this table.
      - transistors
    * - Comparator offset sigma, 40 samples, mV
      - at most 3
-     - 0.920
-     - 0.909
-     - 0.948
+     - 1.383
+     - 1.378
+     - 1.392
      - schematic
    * - Comparator noise (.noise estimate), uV rms
      - at most 500
      -
      -
-     - 119
+     - 187
      - schematic
    * - Analog power at 2 MS/s (VDDA, VRP, VRN, VCM), uW
      - at most 70
-     - 11.78
-     - 9.82
-     - 16.56
+     - 10.65
+     - 8.74
+     - 15.35
      - transistors
    * - Interface cell power (VDDD), uW
      - reported
      - 2.57
-     - 2.08
+     - 2.09
      - 3.54
      - transistors
    * - Sequencer power at 32 MHz, 0.1 toggle rate, uW
@@ -270,17 +268,17 @@ array). The main characteristics are given in this table.
      - routed logic, typical Liberty corner
    * - Top-plate capacitance C_T, fF
      -
-     - 1396.5
-     - 1496.4
-     - 1298.2
+     - 1327.2
+     - 1428.0
+     - 1228.2
      - extracted array
 
 The full scale is +/-G (512 C_u / C_T)(VRP - VRN), so it follows the
 corner's measured C_T. The tone of the model reads about -0.2 dBFS in codes
 at -0.5 dBFS of that full scale, and neither tone reaches code 0 or 1023.
 The analog power includes the charge drawn from VRP, VRN and VCM. The
-model's spectrum at its lowest SNDR (fast_hot, seed 3) and its DNL and INL
-at its largest DNL (slow_cold, seed 2), both from the CI run, are shown in
+model's spectrum at its lowest SNDR (slow_cold, seed 1) and its DNL and INL
+at its largest DNL (slow_cold, seed 1), both from the CI run, are shown in
 these plots, which ``make plots`` draws from the runs' own records.
 
 .. image:: model_spectrum.png
@@ -519,19 +517,16 @@ estimated wire loads.
 
 signoff/pending lists what stays open, each with its best figure:
 
-* the connected bottom plates dip 0.154 V below ground at tt when the
-  comparator fires, against a 0.1 V margin (transistors);
+* a connected bottom plate stands 0.1397 V below ground at slow_cold, at
+  the start of the first counted conversion after the conversion that
+  follows power-up, against a 0.1 V margin (0.0999 V at tt, 0.0889 V at
+  fast_hot; transistors; three attempts in doc/failures.rst 2.9);
 * the bottom-plate load of the 256 and 128-unit bits is 31.52 and
   19.36 fF at fast_hot, against 28 and 14 fF;
 * the largest terminal pair of the bootstrap switch reaches 1.362 V and
-  that of the slice 1.473 V, against 1.32 V (schematic);
-* the whole CI run takes longer than its 30-minute aim.
+  that of the slice 1.474 V, against 1.32 V (schematic);
+* the whole CI run takes longer than its 30-minute aim, and its two
+  longest runs longer than 15 minutes.
 
-In the CI run the converter's configuration ended in SIGNOFF FAIL, since
-the model bench stopped at tt, seed 3 (doc/failures.rst 6.8); the fix was
-checked by a ``signoff sim`` run of the model bench at tt, and a whole CI
-run of this version is still to be made.
-
-Code error (3 LSB of 3 at tt and slow_cold) and the model's agreement with
-the transistors (1 LSB of 1 at tt) meet their limits with no margin. The
-layout of every block but the array is still to be drawn.
+In the CI run cap_array.toml ended in SIGNOFF PASS and dalreso.toml and
+blocks.toml in SIGNOFF OPEN: all that failed stands on that list.

@@ -41,14 +41,14 @@ another run is named.
        with unequal betas and with bottom-plate loads, and the printed form
        misses 511 and 512. model/dalreso_adc.sv steps by the per-bit form;
        the model bench finds no missing code at any corner and seed, DNL
-       at most 0.533 LSB (slow_cold), from dalreso/histogram.py (pytest).
+       at most 0.552 LSB (slow_cold), from dalreso/histogram.py (pytest).
    * - 3
      - C_T taken from the array alone puts the closed-form code 5 LSB off.
      - serious
      - C_T is measured at every corner by a block run of the assembled top
        plate.
-     - adc_dc measures C_T at each corner before its transient (1396.5,
-       1496.4 and 1298.2 fF); pytest: 12 C_u less C_T moves the 0.85
+     - adc_dc measures C_T at each corner before its transient (1327.2,
+       1428.0 and 1228.2 fF); pytest: 12 C_u less C_T moves the 0.85
        full-scale code by at least 8.
    * - 4
      - No state gave a valid first conversion.
@@ -65,18 +65,18 @@ another run is named.
      - Comparator noise budgeted at slow_cold gives 56.0 dB at 85 C.
      - serious
      - Noise at most 0.5 mV rms at fast_hot.
-     - comp_noise (.noise estimate) at fast_hot in blocks.toml, 119 uV;
-       at the crossings 124 uV at most (doc/corners.rst). The model bench
-       runs comp_noise at its own corner and draws a decision's noise from
-       it; SNDR at least 60.41 dB (fast_hot).
+     - comp_noise (.noise estimate) at fast_hot in blocks.toml, 187 uV
+       with the 30 um pair (the crossings of doc/corners.rst were run with
+       the 80 um pair). The model bench runs comp_noise at its own corner
+       and draws a decision's noise from it; SNDR at least 60.13 dB (slow_cold).
    * - 6
      - In slow mode the off crossbar NMOS leaks a connected reservoir.
      - serious
      - Stacked off NMOS in the crossbar; droop term in the model.
      - slice_slow at fast_hot and at ff, 1.08 V, 85 C, row slice_droop
-       (0.041 LSB of 0.05 at both); adc_speed at fast_hot (row speed_shift,
-       0 LSB). The model takes each reservoir's droop from slice_slow at its
-       corner; DNL at 250 kS/s at most 0.452 LSB (slow_cold).
+       (0.045 and 0.043 LSB of 0.05); adc_speed at fast_hot (row
+       speed_shift, 0 LSB). The model takes each reservoir's droop from
+       slice_slow at its corner; DNL at 250 kS/s at most 0.520 LSB (slow_cold).
    * - 7
      - 0.2 nA into each top plate droops the sides apart by 0.81 mV.
      - minor
@@ -89,7 +89,7 @@ another run is named.
      - Residue below 0.25 LSB at slow_cold; G settled once C_T is measured.
      - adc_dc ends with the -0.85 and +0.85 pair and prints each reservoir
        after the sampling phase between them; row recharge_residue,
-       0.221 LSB at slow_cold.
+       0.239 LSB at slow_cold.
    * - 9
      - adc_sine was missing from the CPU budget.
      - minor
@@ -135,20 +135,23 @@ another run is named.
      - serious
      - Self-resetting comparator; VCM switches sized for 0.25 LSB C_T/C_k;
        the partly boosted gate as the fallback.
-     - code_error at every corner: 3, 3 and 2 LSB at tt, slow_cold and
-       fast_hot (adc_dc), at the limit since the crossbar PMOS were
+     - code_error at every corner: 3, 2 and 2 LSB at tt, slow_cold and
+       fast_hot (adc_dc), at the limit at tt since the crossbar PMOS were
        lengthened (doc/failures.rst 4.10); slice_recovery at slow_cold,
-       0.053 LSB.
+       0.024 LSB.
    * - 15
      - The top-plate common mode climbed from 0.45 to 0.68 V and lifted the
        connected plates 0.11 V above the supply.
      - serious
      - The remedy of 14; no plate or reservoir terminal beyond a rail by more
        than 0.1 V.
-     - adc_dc prints the common mode at the firings (0.475 to 0.501 V) and
-       the plate range (up to 1.139 V at fast_hot, no longer above the
-       supply); row plate_rails. The plates still dip 0.1495 V below ground
-       at tt when the comparator fires; listed in signoff/pending.
+     - adc_dc prints the common mode at the firings (0.479 to 0.500 V) and
+       the plate range (up to 1.129 V at fast_hot, no longer above the
+       supply); row plate_rails. With the comparator's kick halved
+       (doc/failures.rst 2.9) the plates dip 0.0999 V below ground at tt and
+       0.0889 V at fast_hot, but 0.1397 V at slow_cold, where the
+       conversion after power-up leaves them low into the first counted
+       one; three attempts recorded, listed in signoff/pending.
    * - 16
      - At G = 0.97 the printed form lands up to 6 LSB from the closed-form
        code with 0.3 C_u a unit of load.
@@ -180,12 +183,12 @@ another run is named.
      - No run over 15 minutes of wall time; records cut into segments;
        extraction measured and held to 8 minutes.
      - adc_dc, adc_speed and adc_sine run as segments side by side; Magic
-       extracts the bare unit array in about 1 s. In the CI run no single
-       run passed 15 minutes (adc_speed 856 s, adc_sine 843 s), but the
-       whole .ci/run took 92.9 minutes, since the planted reservoir
-       fault runs the model bench nine times one after another (listed in
-       signoff/pending). The README's CPU and wall-time table comes from
-       that run.
+       extracts the bare unit array in about 1 s. In the CI run adc_sine
+       and adc_speed took 16.6 minutes and 16.8 minutes of wall time, over the
+       15-minute aim, and the whole .ci/run 81.8 minutes, over the 30-minute aim;
+       the planted reservoir fault runs the model bench nine times one
+       after another (33 minutes). Both are listed in signoff/pending. The
+       README's CPU and wall-time table comes from that run.
    * - 20
      - boot_settle converged only through ngspice's transient fallback of
        the operating point.

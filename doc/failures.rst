@@ -197,9 +197,10 @@ named.
       timestep at the clock buffer at one corner each, and 30 um stopped 3 of
       80 comp_offset samples the same way at slow_cold and fast_hot until
       that deck took trtol 3, as the converter decks do (2.10). The top-plate
-      parasitic fell from 89 to 59 C_u; in the per-bit form with the
-      capacitances of tests/cases/capacitances_tt.txt that moves no bit's
-      gain against bit 8 by more than 0.0006, so the array was not resized.
+      parasitic fell from 89 to 59 C_u; in the per-bit form with the C_k,
+      C_R,k and C_B,k of tt (tests/cases/capacitances_tt.txt) at C_T of
+      1396.5 and 1327.2 fF that moves no bit's gain against bit 8 by more
+      than 0.0006, so the array was not resized.
    3. A 20 um pair (16.0 mV of kick at tt, 14.2 mV at slow_cold): the lowest
       connected plate in the counted conversions at slow_cold rose from
       -0.080 to -0.062 V, but plate_rails stayed at 0.139 V (adc_dc, signoff
@@ -544,7 +545,8 @@ named.
    slice_slow block run of the model bench at fast_hot, seed 1, stopped at
    2.636 us with a timestep too small at node vrp, so the model rows at
    fast_hot read as not measured, and the reservoir fault's check failed
-   with them, as in 6.8. Cause: the plain bench decks run at ngspice's trtol of 7 and, setting no trtol, had no stricter rerun. Fix:
+   with them, as in 6.8. Cause: the plain bench decks run at ngspice's
+   trtol of 7 and, setting no trtol, had no stricter rerun. Fix:
    model.block_deck writes trtol=7 into a deck that sets none, so the rerun
    at trtol 1 of dalreso/converter.py applies to block runs as to segments
    (tests/test_rerun.py). That run's deck, run by hand at trtol 1 and at
