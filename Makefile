@@ -26,7 +26,8 @@ LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 # and MSB first, are from the steps run of the model's block runs at tt with
 # mismatch off (dalreso/converter.py, then one deck of three conversions,
 # now two decks of two), on the array drawn before this correction and
-# with the 80 um comparator pair. Bit 8 keeps G and bit k is sized for G (1 - s_8) / (1 - s_k).
+# with the 80 um comparator pair. Bit 8 keeps G and bit k is sized for
+# G (1 - s_8) / (1 - s_k).
 SHORTFALL = 0.11,0.17,0.20,0.64,0.75,1.55,1.63,1.23,-0.71
 
 RTL_SIM = build/rtl/sar_ctrl
