@@ -4,6 +4,11 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 
+# Cores as nproc counts them. Every job count below follows them, and so
+# do the converter benches, which start at most one ngspice a core in all
+# (dalreso/ngspice.py).
+CORES ?= $(shell nproc)
+
 # Array sizing at the gain of dalreso/closed_form.py, from the drawn array as
 # the block runs of adc_dc measure it at tt on its extraction: the weight of
 # one unit (C_8/256,
@@ -24,16 +29,16 @@ LOADS     = 30.7,18.9,13.5,9.8,4.6,4.4,3.8,4.2,5.9
 # charge that its switches put on the plates, nearly the same in volts for
 # every bit, so a larger share of the small bits' steps. The figures, in %
 # and MSB first, are from the steps run of the model's block runs at tt with
-# mismatch off (dalreso/converter.py, then one deck of three conversions,
-# now two decks of two), on the array drawn before this correction and
-# with the 80 um comparator pair. Bit 8 keeps G and bit k is sized for
+# mismatch off (dalreso/converter.py, then one deck of three conversions
+# from power-up), on the array drawn before this correction and with the
+# 80 um comparator pair. Bit 8 keeps G and bit k is sized for
 # G (1 - s_8) / (1 - s_k).
 SHORTFALL = 0.11,0.17,0.20,0.64,0.75,1.55,1.63,1.23,-0.71
 
 RTL_SIM = build/rtl/sar_ctrl
 MODEL_SOURCES = rtl/sar_ctrl.sv model/dalreso_adc.sv model/model_tb.sv
 
-.PHONY: all rtl model logic flow array layout layout-png plots test typical signoff pending clean
+.PHONY: all rtl model logic flow array idle layout layout-png plots test typical signoff pending clean
 
 all: rtl model test
 
@@ -49,7 +54,7 @@ model: build/model/verilator/model_tb build/model/model_tb.vvp
 
 build/model/verilator/model_tb: $(MODEL_SOURCES)
 	mkdir -p build/model
-	verilator --binary --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
+	verilator --binary --build-jobs $(CORES) --timing -O2 -Wno-fatal -Wno-lint -Wno-style --top-module model_tb \
 	  -Mdir build/model/verilator -o model_tb $(MODEL_SOURCES) > build/model/verilator.log 2>&1 \
 	  || { cat build/model/verilator.log; exit 1; }
 
@@ -69,6 +74,17 @@ flow:
 array:
 	$(PYTHON) -m dalreso.array --unit $(UNIT) --parasitic $(PARASITIC) \
 	  --loads $(LOADS) --shortfall $(SHORTFALL) --write spice/cap_array.spice
+
+# Idle states that the converter decks start from (bench/idle), written
+# from the header and netlist of an adc_dc run at each corner. They must be
+# written again after any change in spice/, which the decks refuse otherwise.
+IDLE_RUN ?= build/signoff/dalreso.sim.adc_dc/spec/adc_dc
+
+idle:
+	for corner in tt slow_cold fast_hot; do \
+	  $(PYTHON) -m dalreso.converter $$corner $(IDLE_RUN)/$$corner/header.spice \
+	    $(IDLE_RUN)/$$corner/cells.spice build/idle/$$corner || exit 1; \
+	done
 
 # The drawn array, from the tables that make array writes
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -100,13 +116,13 @@ typical: rtl
 
 # ---- sign-off of every configuration
 # The configurations run side by side, each into a log of its own, which is
-# printed once all have ended. Each converter bench runs several ngspice
-# processes of its own, so dalreso takes three runs at a time and the short
-# block runs two, which keeps the 8 cores near full without starving the
-# converter segments.
+# printed once all have ended. dalreso takes a run a core, and its converter
+# benches share one ngspice a core between them, so the comparator samples
+# fill the cores that the converter leaves. The short block runs take a
+# quarter of the cores and the drawn array one, since its tools run alone.
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-JOBS_dalreso   = 3
-JOBS_blocks    = 2
+JOBS_dalreso   = $(CORES)
+JOBS_blocks    = $(shell echo $$(( ($(CORES) + 3) / 4 )))
 JOBS_cap_array = 1
 
 signoff: rtl model layout

@@ -15,15 +15,19 @@ PLATES = (["botp%d" % k for k in converter.BITS] + ["botn%d" % k for k in conver
           + ["resa%d" % k for k in converter.BITS] + ["resb%d" % k for k in converter.BITS])
 
 
-# The eight inputs run in three segments side by side, each from power-up
-# with one discarded conversion; the last is the -0.85 and +0.85 pair.
-SEGMENTS = [range(0, 3), range(3, 6), range(6, 8)]
+# The eight inputs run in two segments side by side, each with one
+# discarded conversion. The first starts from power-up with every capacitor
+# empty, the second from the idle state and ends with the -0.85 and +0.85
+# pair.
+SEGMENTS = [range(0, 4), range(4, 8)]
 
 
-def segment_deck(header, netlist, vcm, inputs, waveforms=False):
-    """Deck of one segment and the names of its measures; waveforms writes
-    the top plates and two reservoirs for the datasheet's plot."""
-    conversions, end = converter.conversion_starts([False] * (len(inputs) + 1))
+def segment_deck(header, netlist, vcm, inputs, idle=None, waveforms=False):
+    """Deck of one segment and the names of its measures, from power-up or
+    from the idle state of the corner named in idle; waveforms writes the
+    top plates and two reservoirs for the datasheet's plot."""
+    conversions, end = converter.conversion_starts([False] * (len(inputs) + 1),
+                                                   converter.first_start(idle))
     counted_from = conversions[1][0]
     sample_end = conversions[-1][0] + converter.SAMPLE_CYCLES * converter.CLOCK_S - 1e-9
 
@@ -31,7 +35,7 @@ def segment_deck(header, netlist, vcm, inputs, waveforms=False):
                                          "i(vdda)", "i(vddd)", "i(vrefp)", "i(vcommon)"]
     saves += ["v(xadc.xcore.%s)" % node for node in PLATES]
     saves += ["v(xadc.xcore.topp)", "v(xadc.xcore.topn)"]
-    control = [converter.tran_line(end + 40e-9),
+    control = [converter.tran_line(end + 40e-9, uic=not idle),
                "let p_analog = -(v(vdda)*i(vdda) + v(vrp_pin)*i(vrefp) + v(vcm_pin)*i(vcommon))",
                "let p_interface = -v(vddd)*i(vddd)",
                "meas tran analog_w avg p_analog from=%.6g to=%.6g" % (counted_from, end),
@@ -65,7 +69,8 @@ def segment_deck(header, netlist, vcm, inputs, waveforms=False):
                        " v(xadc.xcore.resa4) v(xadc.xcore.resb4)")
 
     sources = converter.step_sources([0.0] + inputs, conversions, vcm)
-    deck = converter.transient_deck(header, netlist, sources, "0", saves, control)
+    sources.append(converter.decision_breaks(converter.firing_edges(conversions)))
+    deck = converter.transient_deck(header, netlist, sources, "0", saves, control, idle)
     return deck, labels, firings
 
 
@@ -78,8 +83,9 @@ def main():
     # ---- segments side by side, with the model's block runs beside them
     jobs, names = [], []
     for n, picks in enumerate(SEGMENTS, 1):
+        idle = os.environ["SIGNOFF_CORNER"] if n > 1 else None
         deck, labels, firings = segment_deck(header, netlist, vcm, [inputs[i] for i in picks],
-                                             waveforms=n == 1)
+                                             idle, waveforms=n == 1)
         jobs.append((deck, folder / ("segment%d" % n), "transient"))
         names.append((labels, firings))
     blocks = model.block_jobs(run, noise=False)

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # adc_sine.py  --  coherent tone near Nyquist on the whole converter
 # ----------------------------------------------------------------------------
+import os
 import pathlib
 import sys
 
@@ -15,8 +16,9 @@ CYCLES = 15
 RATE_HZ = 2e6
 
 # Counted conversions of each segment, run side by side; each segment also
-# simulates power-up and one discarded conversion.
-COUNTS = [4] * 8
+# starts from the idle state with one discarded conversion, so a segment
+# simulates at most 3.0 us.
+COUNTS = [5, 5, 5, 5, 4, 4, 4]
 
 
 def main():
@@ -26,17 +28,21 @@ def main():
 
     # ---- segments side by side
     # A segment whose first counted entry is entry n of the record starts its
-    # tone n conversions further on, so the record stays coherent.
+    # tone n conversions further on, so the record stays coherent. The tone
+    # is also advanced by the time that the idle start saves, so every entry
+    # samples it at the phase that it has after power-up.
     if sum(COUNTS) != RECORD:
         raise ValueError("segments count %d entries, not %d" % (sum(COUNTS), RECORD))
     frequency = CYCLES / RECORD * RATE_HZ
+    idle = os.environ["SIGNOFF_CORNER"]
+    saved_s = converter.FIRST_START_S - converter.first_start(idle)
     jobs, labels, first = [], [], 0
     for j, count in enumerate(COUNTS):
-        shift_s = first * converter.conversion_s(False)
+        shift_s = first * converter.conversion_s(False) + saved_s
         phase_deg = (360.0 * frequency * shift_s) % 360.0
         tone = converter.tone_sources(amplitude, frequency, phase_deg, run.vcm)
         deck, names = converter.readout_deck(run, [False] * (count + 1), lambda _: tone, "0",
-                                             "r%d_" % j)
+                                             "r%d_" % j, idle)
         jobs.append((deck, run.folder / ("segment%d" % j), "transient"))
         labels.append(names)
         first += count

@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # adc_speed.py  --  code shift between 2 MS/s and 250 kS/s
 # ----------------------------------------------------------------------------
+import os
 import pathlib
 import sys
 
@@ -11,28 +12,23 @@ from dalreso import converter  # noqa: E402
 
 FRACTIONS = [-0.85, -0.3, 0.3, 0.85]
 
-# Each slow conversion runs in a segment of its own, beside the fast one,
-# so that no segment simulates more than about 5 us.
-SLOW_SEGMENTS = [[0], [1], [2], [3]]
+# The slow conversions run two a segment, beside the fast segment, so that
+# no segment simulates more than about 8.6 us.
+SLOW_SEGMENTS = [[0, 1], [2, 3]]
 
 
-def segment(run, inputs, slow, label):
-    """Deck of one segment: power-up, one discarded fast conversion, then the
-    counted ones in the given mode."""
+def segment(run, inputs, slow, label, idle):
+    """Deck of one segment: the idle state, one discarded fast conversion,
+    then the counted ones in the given mode."""
     modes = [False] + [slow] * len(inputs)
     slow_pin = "0"
     if slow:
         # SLOW rises in the discarded conversion and is taken at its end
-        rise = converter.FIRST_START_S + converter.conversion_s(False) / 2
+        rise = converter.first_start(idle) + converter.conversion_s(False) / 2
         slow_pin = "pwl(0 0 %.6g 0 %.6g {vdd})" % (rise, rise + converter.EDGE_S)
-    deck, labels = converter.readout_deck(
+    return converter.readout_deck(
         run, modes, lambda conversions: converter.step_sources([0.0] + inputs, conversions, run.vcm),
-        slow_pin, label)
-    if slow:
-        # The slow segments stopped with too small a timestep at xtrtol 3
-        # (doc/failures.rst 1.9), so they run at trtol 1 from the start.
-        deck = converter.strict_deck(deck)
-    return deck, labels
+        slow_pin, label, idle)
 
 
 def main():
@@ -40,12 +36,13 @@ def main():
     inputs, _ = converter.dc_inputs(sizes, FRACTIONS, run.vref)
 
     # ---- fast segment and slow segments side by side
+    idle = os.environ["SIGNOFF_CORNER"]
     jobs, labels = [], []
-    deck, names = segment(run, inputs, False, "f")
+    deck, names = segment(run, inputs, False, "f", idle)
     jobs.append((deck, run.folder / "fast", "transient"))
     labels.append(names)
     for n, picks in enumerate(SLOW_SEGMENTS, 1):
-        deck, names = segment(run, [inputs[i] for i in picks], True, "s")
+        deck, names = segment(run, [inputs[i] for i in picks], True, "s", idle)
         jobs.append((deck, run.folder / ("slow%d" % n), "transient"))
         labels.append(names)
     results, cpu_tran, reruns = converter.run_segments(jobs)

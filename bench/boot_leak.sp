@@ -86,7 +86,8 @@ xdriver_cap sample_cap clock vdig 0 sg13g2_buf_2
 xswitch_cap in_cap out_cap sample_cap vcm vdda 0 bootstrap_switch
 vout_cap out_cap 0 pwl(0 0.5 900n 0.5 910n 0.52)
 
-.tran 100p 1000n uic
+* The held currents are flat, so steps of 1 ns are fine enough.
+.tran 100p 1000n 0 1n uic
 .save i(vout05_05) i(vout05_50) i(vout05_95) i(vout50_05) i(vout50_50) i(vout50_95) i(vout95_05) i(vout95_50) i(vout95_95) i(vout_cap)
 
 .control

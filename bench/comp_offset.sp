@@ -3,18 +3,23 @@ comp_offset: comparator threshold by binary search over the input common mode
 * comp_offset.sp -- comparator offset and its shift over common mode
 * ============================================================================
 
-.param tfirst     = 1n
+.param tfirst     = 0.2n
 .param tlast      = 15n
 * The common-mode list spans the top plates' common mode as adc_dc prints it
 * at the firing instants, 0.478 to 0.502 V over the three corners, with
-* margin for the kick of the firing itself.
+* margin for the kick of the firing itself. cm_points = 1 searches the
+* nominal common mode alone and prints no offset_shift_mv.
+.param cm_nominal = 0.5
 .param cm_low     = 0.45
 .param cm_high    = 0.55
 .param cm_points  = 5
+* Each search tries the narrow span first and a wider one only when the
+* threshold lands near an edge. Every span ends on the same step.
+.param resolution = 15.625u
+.param wide_first = 4m
 .param wide       = 16m
-.param wide_steps = 11
+.param near_first = 62.5u
 .param near       = 0.25m
-.param near_steps = 5
 
 * ---------------------------------------------------------------- supplies
 vdda  vdda  0  {vdd}
@@ -26,8 +31,11 @@ vclk   clkin  0  pwl(0 0 {tfirst} 0 {tfirst+0.2n} {vdd})
 xbclk  clk    clkin  vdda  vssa  sg13g2_buf_4
 
 * ---------------------------------------------------------------- input
-vp   srcp  0  {vcm}
-vn   srcn  0  {vcm}
+* Each trial starts settled from the operating point. Through 10 kohm the
+* 28.2 um MIM (about 12 ns) holds the kick of the firing for the few ns of
+* a decision, as the floating top plates do.
+vp   srcp  0  {cm_nominal}
+vn   srcn  0  {cm_nominal}
 rp   srcp  inp  10k
 rn   srcn  inn  10k
 xcp  inp   vssa  cap_cmim w=28.2u l=28.2u
@@ -43,44 +51,49 @@ xln   loadn  outn  vdda  vssa  sg13g2_buf_1
 .ic v(outp)=0 v(outn)={vdd}
 * The tail node floats on leakage while the comparator is reset, and the
 * operating point finds it, with some mismatch draws, only from a start
-* near the reset state.
+* near the reset state. The reset state of the control latches spares the
+* operating point its gmin stepping.
 .nodeset v(xdut.tail)=0.6 v(xdut.da)={vdd} v(xdut.db)={vdd} v(xdut.xa)={vdd} v(xdut.xb)={vdd}
++ v(xdut.sink)=0 v(xdut.clockb)={vdd} v(xdut.done)=0 v(xdut.doneb)={vdd} v(xdut.valid)=0
++ v(xdut.fire)=0 v(xdut.fireb)={vdd} v(xdut.tailon)=0 v(xdut.delayed)=0 v(xdut.delayedb)={vdd}
++ v(xdut.release)=0 v(xdut.lowa)=0 v(xdut.lowb)=0 v(xdut.higha)={vdd} v(xdut.highb)={vdd}
++ v(xdut.setpb)={vdd} v(xdut.setnb)={vdd}
 
 .csparam vsupply    = {vdd}
 .csparam endtime    = {tlast}
+.csparam cmnominal  = {cm_nominal}
 .csparam cmlow      = {cm_low}
 .csparam cmhigh     = {cm_high}
 .csparam cmpoints   = {cm_points}
+.csparam finest     = {resolution}
+.csparam widefirst  = {wide_first}
 .csparam widespan   = {wide}
-.csparam widesteps  = {wide_steps}
+.csparam nearfirst  = {near_first}
 .csparam nearspan   = {near}
-.csparam nearsteps  = {near_steps}
-* trtol 3 as in the converter decks: at 7, 3 of 80 samples stopped with too
-* small a timestep at the clock buffer (doc/failures.rst 2.10)
-.option method=gear reltol=1e-4 trtol=3
+* trtol 3: at 7, 3 of 80 samples stopped with too small a timestep at the
+* clock buffer (doc/failures.rst 2.10). chgtol at ten times the default
+* halves the time points; a threshold moves by one search step at most.
+.option method=gear reltol=1e-4 trtol=3 chgtol=1e-13
 .save v(outp) v(outn) v(xdut.done)
 
 .control
 set num_threads=1
 
 * ---------------------------------------------------------------- common modes
-* The list is searched outward from 0.5 V, each common mode around the
-* threshold of its neighbour.
+let sweep = cmpoints gt 1
 let cms = vector(cmpoints)
 let offsets = vector(cmpoints)
-let cmstep = (cmhigh - cmlow)/(cmpoints - 1)
-let i = 0
-while i lt cmpoints
-  let cms[i] = cmlow + i*cmstep
-  let i = i + 1
-end
 let start = 0
-let i = 0
-while i lt cmpoints
-  if abs(cms[i] - 0.5) lt abs(cms[start] - 0.5)
-    let start = i
+if sweep
+  let cmstep = (cmhigh - cmlow)/(cmpoints - 1)
+  let i = 0
+  while i lt cmpoints
+    let cms[i] = cmlow + i*cmstep
+    if abs(cms[i] - cmnominal) lt abs(cms[start] - cmnominal)
+      let start = i
+    end
+    let i = i + 1
   end
-  let i = i + 1
 end
 
 * A trial ends as soon as the done latch is set.
@@ -91,25 +104,29 @@ stop when v(xdut.done) > $stoplevel
 let trials = 0
 let widened = 0
 let outside = 0
+let undecided = 0
 let up = cmpoints - start
+let searches = 1
+if sweep
+  let searches = cmpoints + 1
+end
 let j = 0
-while j le cmpoints
-  * the first search is at 0.5 V over the wide span, then up, then down
+while j lt searches
+  * the nominal common mode first, then the list up from it and down
+  * from it, each common mode around the threshold of its neighbour
   if j eq 0
     let k = -1
-  end
-  if (j gt 0) & (j le up)
-    let k = start + j - 1
-  end
-  if j gt up
-    let k = start - (j - up)
-  end
-  if k lt 0
-    let cm = 0.5
+    let cm = cmnominal
     let center = 0
-    let span = widespan
-    let steps = widesteps
+    let spans = vector(2)
+    let spans[0] = widefirst
+    let spans[1] = widespan
   else
+    if j le up
+      let k = start + j - 1
+    else
+      let k = start - (j - up)
+    end
     let cm = cms[k]
     if k gt start
       let center = offsets[k - 1]
@@ -120,19 +137,25 @@ while j le cmpoints
     if k eq start
       let center = nominal
     end
-    let span = nearspan
-    let steps = nearsteps
+    let spans = vector(3)
+    let spans[0] = nearfirst
+    let spans[1] = nearspan
+    let spans[2] = widespan/2
   end
-  let attempt = 0
+
+  let stage = 0
+  let searching = 1
   if k eq start
-    if abs(cm - 0.5) lt 1u
+    if abs(cm - cmnominal) lt 1u
       let found = nominal
-      let attempt = 2
+      let searching = 0
     end
   end
-  while attempt lt 2
+  while searching
+    let span = spans[stage]
     let low = center - span
     let high = center + span
+    let steps = floor(ln(2*span/finest)/ln(2) + 0.5)
     let n = 0
     while n lt steps
       let trial = (low + high)/2
@@ -143,9 +166,14 @@ while j le cmpoints
       tran 0.1n $&endtime
       let last = length(v(outp)) - 1
       let held = v(outp)[last] - v(outn)[last]
+      let fired = v(xdut.done)[last]
       set decided = $&held
+      set latched = $&fired
       setplot const
       destroy all
+      if $latched lt $stoplevel
+        let undecided = undecided + 1
+      end
       if $decided gt 0
         let high = trial
       else
@@ -155,21 +183,18 @@ while j le cmpoints
       let n = n + 1
     end
     let found = (low + high)/2
-    let resolution = 2*span/(2^steps)
-    let edge = abs(found - center) gt span - 2*resolution
 
-    * a threshold at either edge of the span is searched again, wider,
-    * and one still at the edge is outside the search
-    if edge & (k ge 0) & (attempt eq 0)
-      let span = widespan/2
-      let steps = widesteps
-      let widened = widened + 1
-      let attempt = 1
-    else
-      if edge
+    * a threshold near either edge of the span is searched again over
+    * the next one, and one near the edge of the last is outside
+    let searching = 0
+    if abs(found - center) gt span - 2*finest
+      let stage = stage + 1
+      if stage lt length(spans)
+        let searching = 1
+        let widened = widened + 1
+      else
         let outside = outside + 1
       end
-      let attempt = 2
     end
   end
   if k lt 0
@@ -181,15 +206,21 @@ while j le cmpoints
 end
 
 * ---------------------------------------------------------------- result
-print 1e3*cms 1e3*offsets
-if outside eq 0
-  let offset_mv = 1e3*nominal
-  let offset_shift_mv = 1e3*(vecmax(offsets) - vecmin(offsets))
-  let resolution_mv = 1e3*2*nearspan/(2^nearsteps)
-  print offset_mv offset_shift_mv resolution_mv trials widened
-else
+if undecided gt 0
+  echo "comp_offset: a trial ended without a decision"
+  quit 1
+end
+if outside gt 0
   echo "comp_offset: a threshold lies outside the search span"
   quit 1
+end
+let offset_mv = 1e3*nominal
+let resolution_mv = 1e3*finest
+print offset_mv resolution_mv trials widened
+if sweep
+  print 1e3*cms 1e3*offsets
+  let offset_shift_mv = 1e3*(vecmax(offsets) - vecmin(offsets))
+  print offset_shift_mv
 end
 .endc
 .end

@@ -1,21 +1,23 @@
 * ----------------------------------------------------------------------------
 * converter.inc  --  converter, its logic and the outside world
 * ----------------------------------------------------------------------------
-* Each bench that includes this sets .param slow_pin and its own input
-* sources on inp_pin and inn_pin.
+* Each bench that includes this sets .param slow_pin, powered and release,
+* and its own input sources on inp_pin and inn_pin. powered=0 ramps the
+* supplies from zero with every capacitor empty; powered=1 holds them at
+* their levels from t=0, for a start from the stated idle state.
 
 * ---- levels above the leaf blocks
 .include spice/sar_core.spice
 .include spice/sar_adc.spice
 
-* ---- supplies, rising from zero with every capacitor empty
-vdda     vdda     0  pwl(0 0 100n {vdd})
-vddd     vddd     0  pwl(0 0 100n {vdd})
+* ---- supplies
+vdda     vdda     0  pwl(0 {powered*vdd} 100n {vdd})
+vddd     vddd     0  pwl(0 {powered*vdd} 100n {vdd})
 
 * ---- reference pair and common mode, each through 1 kohm
-vrefp    vrp_pin  0  pwl(0 0 100n {vref})
+vrefp    vrp_pin  0  pwl(0 {powered*vref} 100n {vref})
 vrefn    vrn_pin  0  0
-vcommon  vcm_pin  0  pwl(0 0 100n {vcm})
+vcommon  vcm_pin  0  pwl(0 {powered*vcm} 100n {vcm})
 rrefp    vrp_pin  vrp  1k
 rrefn    vrn_pin  vrn  1k
 rcommon  vcm_pin  vcm  1k
@@ -29,9 +31,9 @@ vclock   clk_pin  0  pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)
 rclock   clk_pin  clk  1k
 
 * ---- logic pins
-* RST_N rises between clock edges, so the first conversion starts at
-* 406.25 ns and every conversion after it 500 ns (fast) later.
-vreset   rst_n    0  pwl(0 0 400n 0 400.2n {vdd})
+* RST_N rises between clock edges, so the first conversion starts on the
+* next rising edge and every conversion after it 500 ns (fast) later.
+vreset   rst_n    0  pwl(0 0 {release} 0 {release+200p} {vdd})
 venable  en       0  {vdd}
 vslow    slow     0  {slow_pin}
 
@@ -65,10 +67,9 @@ abridge_out [d_track d_precharge d_comp_clk
 abridge_dout [d_dout9 d_dout8 d_dout7 d_dout6 d_dout5 d_dout4 d_dout3 d_dout2 d_dout1 d_dout0 d_drdy]
 +            [dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 drdy]  to_cells
 
-* ngspice cuts trtol to 1 where XSPICE devices are present. xtrtol sets it
-* to 3, which runs about 1.6 times faster and gives the same eight adc_dc
-* codes at tt as trtol 1. The usual 7 and then 4 stopped segments at
-* slow_cold and fast_hot with too small a timestep, and a looser reltol
-* (5e-4 or 1e-3) stopped some transients with no reason given. A segment
-* that stops all the same runs again at trtol 1 (dalreso/converter.py).
-.option method=gear reltol=1e-4 xtrtol=3
+* ---- transient settings
+* ngspice cuts trtol to 1 where XSPICE devices are present, and xtrtol sets
+* it back to 7. chgtol at ten times the default spares points on the logic
+* and comparator nodes. Both need the breakpoints that every deck places
+* after each firing (dalreso/converter.py).
+.option method=gear reltol=1e-4 xtrtol=7 chgtol=1e-13

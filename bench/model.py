@@ -3,7 +3,6 @@
 # model.py  --  block runs, then SNDR, DNL and INL of the model
 # ----------------------------------------------------------------------------
 import concurrent.futures
-import os
 import pathlib
 import sys
 
@@ -16,26 +15,31 @@ RECORD = 4096
 CYCLES = 2039
 RATE_HZ = 2e6
 
-# Ramp records long enough for 64 hits a code at either speed
-HITS = 64
-RAMP_COUNT = int(HITS * 1024 * model.RAMP_OVERDRIVE)
+
+def capacitance_runs(run):
+    """The seed's capacitances, then the corner's with mismatch off."""
+    sizes, cpu = converter.measure_capacitances(run.header, run.netlist, run.folder)
+    if model.is_nominal(pathlib.Path(run.header).read_text()):
+        return sizes, sizes, cpu, 0.0
+    nominal, cpu_nominal = converter.measure_capacitances(
+        model.nominal_header(run), run.netlist, run.folder / "nominal")
+    return sizes, nominal, cpu, cpu_nominal
 
 
 def main():
     run = converter.corner()
-    seed = int(os.environ.get("SIGNOFF_SEED", "1"))
-    label = "%s/seed%d" % (os.environ["SIGNOFF_CORNER"], seed)
+    seed, label = model.seed_and_label(run)
 
-    # ---- block runs of the corner and seed, the capacitance runs beside
-    # the others
-    with concurrent.futures.ThreadPoolExecutor(1) as pool:
-        capacitance_runs = pool.submit(converter.measure_capacitances,
-                                       run.header, run.netlist, run.folder)
-        blocks = model.block_jobs(run)
-        measures, cpu_blocks, _ = converter.run_segments(blocks)
-        sizes, cpu = capacitance_runs.result()
-    rows = model.parameters(run, sizes, dict(zip([name for _, _, name in blocks], measures)),
-                            label)
+    # ---- block runs, with the capacitance runs beside them
+    blocks = model.block_jobs(run)
+    with concurrent.futures.ThreadPoolExecutor(len(blocks) + 1) as pool:
+        capacitances = pool.submit(capacitance_runs, run)
+        futures = [pool.submit(converter.run_segments, [job]) for job in blocks]
+        done = [future.result() for future in futures]
+        sizes, nominal, cpu_array, cpu_nominal = capacitances.result()
+    measures = {name: result[0][0] for (_, _, name), result in zip(blocks, done)}
+    cpu_blocks = {name: result[1] for (_, _, name), result in zip(blocks, done)}
+    rows = model.parameters(run, sizes, measures, label, nominal=nominal)
     params = run.folder / "model_parameters.txt"
     model.write_parameters(params, rows)
     for name, value, source in rows:
@@ -53,12 +57,12 @@ def main():
 
     # ---- slow ramps at both speeds
     linearity = {}
-    cpu_ramps = 0.0
+    cpu_ramps = {}
     for mode, slow in (("fast", False), ("slow", True)):
-        ramp = model.ramp_input(full_scale, RAMP_COUNT, slow)
-        record, seconds = model.run(folder, "ramp_" + mode, params, ramp, RAMP_COUNT, seed)
+        ramp = model.ramp_input(full_scale, model.RAMP_COUNT, slow)
+        record, cpu_ramps[mode] = model.run(folder, "ramp_" + mode, params, ramp,
+                                            model.RAMP_COUNT, seed)
         linearity[mode] = histogram.analyse(record)
-        cpu_ramps += seconds
 
     print("full_scale_v = %.4f" % full_scale)
     print("sndr_db = %.3f" % tone_figures["sndr_db"])
@@ -70,7 +74,19 @@ def main():
         print("inl_%s_lsb = %.3f" % (mode, linearity[mode]["inl_lsb"]))
         print("missing_codes_%s = %d" % (mode, linearity[mode]["missing_codes"]))
     print("inl_lsb = %.3f" % max(linearity[mode]["inl_lsb"] for mode in linearity))
-    print("cpu_s = %.0f" % (cpu + cpu_blocks + cpu_tone + cpu_check + cpu_ramps))
+
+    # ---- CPU by run
+    print("cpu_capacitance_s = %.1f" % cpu_array)
+    print("cpu_capacitance_nominal_s = %.1f" % cpu_nominal)
+    for name, seconds in cpu_blocks.items():
+        print("cpu_%s_s = %.1f" % (name, seconds))
+    print("cpu_tone_s = %.1f" % cpu_tone)
+    print("cpu_tone_icarus_s = %.1f" % cpu_check)
+    print("cpu_ramp_fast_s = %.1f" % cpu_ramps["fast"])
+    print("cpu_ramp_slow_s = %.1f" % cpu_ramps["slow"])
+    total = (cpu_array + cpu_nominal + sum(cpu_blocks.values()) + cpu_tone + cpu_check
+             + sum(cpu_ramps.values()))
+    print("cpu_s = %.0f" % total)
     return 0
 
 

@@ -1,6 +1,7 @@
 # ----------------------------------------------------------------------------
 # converter.py  --  decks and figures of the whole-converter benches
 # ----------------------------------------------------------------------------
+import hashlib
 import math
 import os
 import pathlib
@@ -14,7 +15,12 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CONVERTER = ROOT / "bench" / "converter.inc"
 
 CLOCK_S = 31.25e-9
+# First conversion after power-up and from the stated idle state. RST_N
+# rises 0.8 of a clock before each, between clock edges.
 FIRST_START_S = 406.25e-9
+FIRST_RELEASE_S = 400e-9
+IDLE_START_S = 31.25e-9
+IDLE_RELEASE_S = 25e-9
 CYCLES = 16
 SAMPLE_CYCLES = 6
 EDGE_S = 200e-12
@@ -163,43 +169,41 @@ def bottom_plate_deck(header, netlist, frequency=1e6):
 
 
 # Directions of the bits in step_deck, MSB first, as a conversion of a zero
-# input sets them: 1 connects downward. The first conversion of both decks
-# runs this pattern; the measured one runs it (deck a) or its mirror (b).
+# input sets them: 1 connects downward. The warm-up conversion and the first
+# measured one (a) run this pattern, the second measured one (b) its mirror.
 STEP_DIRECTIONS = [1, 0, 0, 0, 0, 0, 0, 0, 0]
 STEP_PATTERNS = [STEP_DIRECTIONS, STEP_DIRECTIONS, [1 - d for d in STEP_DIRECTIONS]]
+STEP_LABELS = [None, "a", "b"]
 
-# The supplies are up at 100 ns and the reservoirs full well before the
-# first conversion, which only brings the boosted nodes up. In the earlier
-# three-conversion deck its steps were up to 150 mV off, while the third
-# conversion's were within 6 uV of those that follow a start at 406 ns.
-# Both decks now measure their second conversion, one conversion of the
-# same pattern after the first: at tt seeds 1 and 2 the mirrored steps so
-# measured were up to 55 uV (0.03 LSB, bit 8) smaller than those of the
-# third conversion of the earlier deck (signoff sim model --corner tt).
-STEP_START_S = 206.25e-9
+# The steps are read to a few microvolts. This deck has no XSPICE logic, and
+# reltol 3e-4 with trtol 7 holds them there, but it keeps the 0.5 ns maximum
+# step and a smaller chgtol than the readout decks.
+STEP_SETTINGS = ".option method=gear reltol=3e-4 trtol=7 chgtol=3e-14"
 
 
-def step_deck(header, netlist, label):
-    """The whole macro, its logic replaced by sources, running two
-    conversions of a zero input with the bits switched in fixed patterns.
+def step_deck(header, netlist, corner=None):
+    """The whole macro from the corner's idle state, its logic replaced by
+    sources, running three conversions of a zero input with the bits
+    switched in fixed patterns.
 
-    The first conversion brings every boosted node up as in a running
-    converter; the second switches each bit one way (label 'a') or the
-    other ('b'). The two labels are two decks, run side by side. The
+    The first conversion warms up as a running converter would; the second
+    switches each bit one way (a) and the third the other way (b). The
     top-plate difference just before each firing gives each bit's step as
     the transistors make it, with the charge that its switches inject and
-    the comparator's kick.
+    the comparator's kick. corner names the idle state, SIGNOFF_CORNER when
+    not given.
     """
-    patterns = [STEP_PATTERNS[0], STEP_PATTERNS["ab".index(label) + 1]]
-    starts = [STEP_START_S + n * conversion_s(False) for n in range(len(patterns))]
+    corner = corner or os.environ["SIGNOFF_CORNER"]
+    starts = [IDLE_START_S + n * conversion_s(False) for n in range(len(STEP_PATTERNS))]
     edge = 10e-12
     levels = {}
 
     def pulse(name, rise, fall):
         levels.setdefault(name, []).append((rise + edge, fall + edge))
 
+    # precharge is on in the idle state until the first sampling phase ends
     pulse("ctl_precharge", -1.0, starts[0] + SAMPLE_CYCLES * CLOCK_S)
-    for n, (start, pattern) in enumerate(zip(starts, patterns)):
+    for n, (start, pattern) in enumerate(zip(starts, STEP_PATTERNS)):
         if n:
             pulse("ctl_precharge", start, start + SAMPLE_CYCLES * CLOCK_S)
         pulse("ctl_track", start, start + SAMPLE_CYCLES * CLOCK_S)
@@ -212,13 +216,12 @@ def step_deck(header, netlist, label):
 
     controls = ["ctl_track", "ctl_precharge", "ctl_comp_clk"]
     controls += ["ctl_up%d" % k for k in BITS] + ["ctl_dn%d" % k for k in BITS]
-    lines = ["* bit steps of the assembled converter, pattern %s" % label, ".include %s" % header,
+    lines = ["* bit steps of the assembled converter", ".include %s" % header,
              ".include %s" % netlist] + upper_levels() + [
-             "vdda vdda 0 pwl(0 0 100n {vdd})", "vddd vddd 0 pwl(0 0 100n {vdd})",
-             "vrefp vrp_pin 0 pwl(0 0 100n {vref})", "vrefn vrn_pin 0 0",
-             "vcommon vcm_pin 0 pwl(0 0 100n {vcm})",
+             "vdda vdda 0 {vdd}", "vddd vddd 0 {vdd}",
+             "vrefp vrp_pin 0 {vref}", "vrefn vrn_pin 0 0", "vcommon vcm_pin 0 {vcm}",
              "rrefp vrp_pin vrp 1k", "rrefn vrn_pin vrn 1k", "rcommon vcm_pin vcm 1k",
-             "vinp inp_pin 0 pwl(0 0 100n {vcm})", "vinn inn_pin 0 pwl(0 0 100n {vcm})",
+             "vinp inp_pin 0 {vcm}", "vinn inn_pin 0 {vcm}",
              "rinp inp_pin inp 1k", "rinn inn_pin inn 1k",
              "vclock clk_pin 0 pulse(0 {vdd} 0 200p 200p 15.425n 31.25n)",
              "rclock clk_pin clk 1k",
@@ -237,23 +240,26 @@ def step_deck(header, netlist, label):
             points += ["%.6g {vdd}" % fall, "%.6g 0" % (fall + 100e-12)]
         lines.append("v%s %s 0 pwl(%s)" % (name, name, " ".join(points)))
 
-    # trtol 3 as in the readout decks: at the default of 7 two mismatch
-    # samples in three stopped with too small a timestep at vrp
-    lines += [".option method=gear reltol=1e-4 trtol=3", ".control",
+    conversions = [(start, conversion_s(False)) for start in starts]
+    last = starts[-1] + (CYCLES - 0.5) * CLOCK_S
+    lines += [decision_breaks(firing_edges(conversions)), ".include %s" % idle_state_path(corner),
+              STEP_SETTINGS, ".control",
               "save v(xadc.xcore.topp) v(xadc.xcore.topn)",
-              tran_line(starts[-1] + conversion_s(False) + 10e-9),
+              tran_line(last + 1e-9, uic=False, max_step_s=0.5e-9),
               "let top = v(xadc.xcore.topp) - v(xadc.xcore.topn)"]
-    for decision in range(10):
-        at = starts[1] + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S - 0.3e-9
-        lines.append("meas tran step_%s%d find top at=%.6g" % (label, decision, at))
+    for start, label in zip(starts, STEP_LABELS):
+        if label is None:
+            continue
+        for decision in range(10):
+            at = start + (SAMPLE_CYCLES + decision + 0.5) * CLOCK_S - 0.3e-9
+            lines.append("meas tran step_%s%d find top at=%.9g" % (label, decision, at))
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def measured_steps(measures):
-    """Each bit's step in the two step decks, MSB first, in volts: its size
-    and the shift that it gives the top plates whichever way it switches.
-    measures: those of both decks together.
+    """Each bit's step in the steps deck, MSB first, in volts: its size and
+    the shift that it gives the top plates whichever way it switches.
 
     A bit switched downward moves the top-plate difference by -(size) +
     shift, upward by +(size) + shift.
@@ -384,13 +390,53 @@ def readout_names(label):
 # Transient
 # ============================================================================
 
-def conversion_starts(slow_flags):
+def conversion_starts(slow_flags, first=FIRST_START_S):
     """Start and length of each conversion, given the mode of each."""
-    starts, time = [], FIRST_START_S
+    starts, time = [], first
     for slow in slow_flags:
         starts.append((time, conversion_s(slow)))
         time += conversion_s(slow)
     return starts, time
+
+
+def firing_edges(conversions):
+    """Falling clock edges on which the comparator fires, from the (start,
+    length) pairs of conversion_starts."""
+    edges = []
+    for start, length in conversions:
+        clocks = int(round(length / conversion_s(False)))
+        for phase in range(SAMPLE_CYCLES, CYCLES):
+            edges.append(start + ((phase + 1) * clocks - 0.5) * CLOCK_S)
+    return edges
+
+
+# The comparator's latches flip 1 to 5 ns after each firing edge. Over the
+# slow common-mode phase before that the step grows to a few hundred
+# picoseconds, and a step that long onto the flip can send Newton to NaN.
+# The kit's PSP has no voltage limiting, and every shorter retry starts from
+# the NaN, so the run stops with too small a timestep at the first node of
+# the list (vrp or vrn). Breakpoints every 0.2 ns over the span keep the
+# step short there.
+HOLD_FROM_S = 1e-9
+HOLD_TO_S = 5e-9
+HOLD_STEP_S = 0.2e-9
+
+
+def decision_breaks(edges):
+    """A source on a node of its own, with a corner at every breakpoint."""
+    count = int(round((HOLD_TO_S - HOLD_FROM_S) / HOLD_STEP_S)) + 1
+    points, level = ["0 0"], 0
+    for edge in edges:
+        for n in range(count):
+            points.append("%.9g %d" % (edge + HOLD_FROM_S + n * HOLD_STEP_S, level))
+            level = 1 - level
+    return "vdecide decide 0 pwl(%s)" % " ".join(points)
+
+
+def first_start(idle):
+    """Start of the first conversion from power-up (idle None) or from the
+    idle state of the corner named."""
+    return IDLE_START_S if idle else FIRST_START_S
 
 
 def step_sources(inputs, conversions, vcm):
@@ -412,41 +458,151 @@ def tone_sources(amplitude, frequency, phase_deg, vcm):
             "vinn inn_pin 0 sin(%.6g %.6g %.6g 0 0 %.6g)" % (vcm, -amplitude / 2, frequency, phase_deg)]
 
 
-def transient_deck(header, netlist, sources, slow_pin, saves, control):
-    """Whole converter from power-up, with the given input pin sources and
-    the SLOW pin as PWL text."""
+def transient_deck(header, netlist, sources, slow_pin, saves, control, idle=None):
+    """Whole converter with the given input pin sources and the SLOW pin as
+    PWL text, from power-up, or from the idle state of the corner named in
+    idle."""
+    powered, release = (1, IDLE_RELEASE_S) if idle else (0, FIRST_RELEASE_S)
     lines = ["* converter transient", ".include %s" % header, ".include %s" % netlist,
-             ".param slow_pin=0", converter_text().replace("{slow_pin}", slow_pin)]
+             ".param slow_pin=0 powered=%d release=%.6g" % (powered, release),
+             converter_text().replace("{slow_pin}", slow_pin)]
+    if idle:
+        lines.append(".include %s" % idle_state_path(idle))
     lines += sources
     lines += [".control", "save " + " ".join(saves)] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def readout_deck(run, modes, sources, slow_pin, label):
-    """Power-up, then one conversion in each of the given modes, of which
-    the first is discarded; each counted one is read as DRDY rises.
+def readout_deck(run, modes, sources, slow_pin, label, idle=None):
+    """One conversion in each of the given modes, of which the first is
+    discarded, from power-up or the idle state (see transient_deck); each
+    counted one is read as DRDY rises.
 
     sources(conversions) gives the input pins. Returns the deck and the
     labels of the readouts.
     """
-    conversions, end = conversion_starts(modes)
+    conversions, end = conversion_starts(modes, first_start(idle))
     labels = ["%s%d" % (label, n) for n in range(1, len(modes))]
-    control = [tran_line(end + 40e-9)]
+    control = [tran_line(end + 40e-9, uic=not idle)]
     for name, (start, length) in zip(labels, conversions[1:]):
         control += readout_lines(name, start + length + CLOCK_S / 2)
-    deck = transient_deck(run.header, run.netlist, sources(conversions), slow_pin,
-                          readout_saves(), control)
+    deck = transient_deck(run.header, run.netlist,
+                          sources(conversions) + [decision_breaks(firing_edges(conversions))],
+                          slow_pin, readout_saves(), control, idle)
     return deck, labels
 
 
-def tran_line(stop_s):
-    """Transient from power-up.
+def tran_line(stop_s, uic=True, max_step_s=2e-9):
+    """Transient from power-up (uic) or from a stated initial condition.
 
     uic starts every node at zero, which with the supplies rising from zero
     is the power-up state, so ngspice solves no operating point and never
-    falls back to a transient one that leaves latches undecided.
+    falls back to a transient one that leaves latches undecided. Without
+    uic, the .ic lines of the idle state hold every latch, boosted and
+    floating node of the macro while ngspice solves the operating point of
+    the rest, so no latch is left to the solver either.
     """
-    return "tran 0.5n %.6g uic" % stop_s
+    # A 2 ns maximum step in place of the 0.5 ns that the print step sets
+    # moves a top-plate level by tens of microvolts, which no code sees.
+    return "tran 0.5n %.6g 0 %.6g%s" % (stop_s, max_step_s, " uic" if uic else "")
+
+
+# ============================================================================
+# Idle state
+# ============================================================================
+
+# The idle state comes from a run from power-up: two conversions of a zero
+# input bring every boosted gate up, RST_N falls in the third sampling phase
+# and the macro idles for 100 ns, with the reservoirs precharged, the boost
+# capacitors charged and the comparator in reset. It is taken where a clock
+# edge starts, as in every deck that starts from it at t=0.
+IDLE_DIR = ROOT / "bench" / "idle"
+IDLE_RESET_S = 1.4625e-6
+IDLE_TAKEN_S = 50 * CLOCK_S
+
+# Nets that the testbench's sources and bridges drive; inner nodes of the
+# devices and capacitors are left to the operating point.
+BENCH_NETS = re.compile(r"^(vdda|vddd|\w+_pin|rst_n|en|slow|ctl_\w+|dout\d|drdy)$")
+INNER_NODE = re.compile(r"#|^n\.|\.\d+$")
+
+
+def sources_digest():
+    """Digest of the macro's own subcircuits, which the idle state is of."""
+    digest = hashlib.sha256()
+    for path in sorted((ROOT / "spice").glob("*.spice")):
+        digest.update(path.name.encode() + b"\0" + path.read_bytes())
+    return digest.hexdigest()[:16]
+
+
+def idle_state_path(corner):
+    """The idle state of the corner, which must be of today's subcircuits."""
+    path = IDLE_DIR / ("%s.ic" % corner)
+    if not path.is_file():
+        raise ngspice.SimulationError("no idle state for corner %s: %s" % (corner, path))
+    stamp = "* spice sources %s" % sources_digest()
+    if stamp not in path.read_text().splitlines():
+        raise ngspice.SimulationError("%s is of other subcircuits than spice/ holds; write it "
+                                      "again (python3 -m dalreso.converter)" % path)
+    return path
+
+
+def idle_state_deck(header, netlist):
+    """Power-up, two conversions of a zero input, then RST_N low; writes
+    every node voltage at IDLE_TAKEN_S to idle.raw."""
+    release = "pwl(0 0 {release} 0 {release+200p} {vdd})"
+    reset = "pwl(0 0 {release} 0 {release+200p} {vdd} %.6g {vdd} %.6g 0)" % (
+        IDLE_RESET_S, IDLE_RESET_S + EDGE_S)
+    text = converter_text()
+    if release not in text:
+        raise ValueError("converter.inc has no RST_N source of the form %s" % release)
+    lines = ["* idle state", ".include %s" % header, ".include %s" % netlist,
+             ".param slow_pin=0 powered=0 release=%.6g" % FIRST_RELEASE_S,
+             text.replace("{slow_pin}", "0").replace(release, reset),
+             "vinp inp_pin 0 {vcm}", "vinn inn_pin 0 {vcm}"]
+    # Only the last half nanosecond is kept; tmax is given, because a short
+    # kept span would otherwise set it.
+    lines += [".control", "save all",
+              "tran 0.5n %.6g %.6g 0.5n uic" % (IDLE_TAKEN_S, IDLE_TAKEN_S - 0.5e-9),
+              "set filetype=ascii", "write idle.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def read_raw(text):
+    """Node voltages at the last point of an ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        values = lines.index("Values:") + 1
+    except (StopIteration, ValueError):
+        raise ValueError("not an ASCII raw file")
+    names = [lines[first + n].split() for n in range(count)]
+    tokens = " ".join(lines[values:]).split()
+    if not tokens or len(tokens) % (count + 1):
+        raise ValueError("raw file holds %d values for %d variables" % (len(tokens), count))
+    last = [float(value) for value in tokens[-count:]]
+    return {name[1][2:-1]: value for name, value in zip(names, last)
+            if name[2] == "voltage" and name[1].startswith("v(")}
+
+
+def idle_state_text(voltages, corner):
+    """The .ic lines of the macro's nets, from every node voltage."""
+    nets = sorted(n for n in voltages if not BENCH_NETS.match(n) and not INNER_NODE.search(n))
+    if "xadc.xcore.topp" not in nets:
+        raise ValueError("the voltages hold no converter nets")
+    lines = ["* " + "-" * 76, "* %s.ic  --  idle state of the converter at %s" % (corner, corner),
+             "* " + "-" * 76, "* Generated by make idle (python3 -m dalreso.converter); not edited.",
+             "* spice sources %s" % sources_digest()]
+    return "\n".join(lines + [".ic v(%s)=%.7g" % (n, voltages[n]) for n in nets]) + "\n"
+
+
+def write_idle_state(corner, header, netlist, folder):
+    """Runs idle_state_deck and writes bench/idle/CORNER.ic from it."""
+    _, cpu = ngspice.run(idle_state_deck(header, netlist), folder, "idle_state")
+    text = idle_state_text(read_raw((pathlib.Path(folder) / "idle.raw").read_text()), corner)
+    IDLE_DIR.mkdir(exist_ok=True)
+    (IDLE_DIR / ("%s.ic" % corner)).write_text(text)
+    return cpu
 
 
 XTRTOL = re.compile(r"^(\.option [^\n]*?) xtrtol=\d+", re.M)
@@ -456,7 +612,11 @@ TRTOL = re.compile(r"^(\.option [^\n]*?) trtol=([2-9]|\d\d+)\b", re.M)
 def strict_deck(text):
     """The same deck at trtol 1: an xtrtol dropped, so that ngspice keeps
     the 1 that it sets beside XSPICE devices, or a plain trtol above 1 set
-    to 1. None when the deck sets neither."""
+    to 1. None when the deck sets neither, or when it holds the step at
+    every firing (decision_breaks): such a deck has no known cause left to
+    stop, so a stop there fails the bench."""
+    if re.search(r"^vdecide ", text, re.M):
+        return None
     strict = XTRTOL.sub(r"\1", text)
     if strict == text:
         strict = TRTOL.sub(r"\1 trtol=1", text)
@@ -464,14 +624,21 @@ def strict_deck(text):
 
 
 def run_segments(jobs):
-    """Segments side by side, one ngspice each. A segment that stops with
-    too small a timestep runs once more at trtol 1, slower but steadier
-    (doc/failures.rst 1.9).
+    """Segments side by side, one ngspice each. A block deck that stops
+    with too small a timestep runs once more at trtol 1 (strict_deck); a
+    converter deck does not.
 
     Returns the measures of each segment, the CPU seconds of all runs and
     the number of segments run again.
     """
-    return ngspice.run_side_by_side(jobs, rerun=strict_deck)
+    done = ngspice.run_side_by_side(jobs, rerun=strict_deck)
+    for _, folder, name in jobs:
+        for log in (pathlib.Path(folder) / (name + ".log"),
+                    pathlib.Path(folder) / "rerun" / (name + ".log")):
+            if log.is_file() and "IC on non-existent node" in log.read_text(errors="replace"):
+                raise ngspice.SimulationError("%s: the idle state names a node that the netlist "
+                                              "lacks, see %s" % (name, log))
+    return done
 
 
 def bench_exit(main, name):
@@ -499,3 +666,8 @@ def read_codes(result, labels, vdd, source):
             code = None
         codes.append(code if levels[0] > vdd / 2 else None)
     return codes
+
+
+if __name__ == "__main__":
+    # python3 -m dalreso.converter CORNER HEADER NETLIST FOLDER
+    print("cpu_s = %.0f" % write_idle_state(*sys.argv[1:5]))

@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_rerun.py  --  a segment stopped by too small a timestep runs again
+# test_rerun.py  --  a block deck stopped by too small a timestep runs again
 # ----------------------------------------------------------------------------
 import pathlib
 import sys
@@ -22,6 +22,19 @@ def test_strict_deck_sets_plain_trtol_to_one():
     assert converter.strict_deck(deck) == "* t\n.option method=gear reltol=1e-4 trtol=1\nr1 a 0 1k\n"
     assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=1\n") is None
     assert converter.strict_deck("* t\n.option reltol=1e-4 trtol=12\n").endswith("trtol=1\n")
+
+
+def test_deck_that_holds_the_firings_is_not_run_again():
+    deck = "* t\n.option method=gear reltol=1e-4 xtrtol=7\nvdecide decide 0 pwl(0 0 1n 1)\n"
+    assert converter.strict_deck(deck) is None
+    assert converter.strict_deck(deck.replace("vdecide", "vother")) is not None
+
+
+def test_converter_segment_stop_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(ngspice, "run", fake_run({"seg": "Timestep too small; time = 1e-6"}))
+    deck = ".option reltol=1e-4 xtrtol=7\nvdecide decide 0 pwl(0 0 1n 1)\n* seg\n"
+    with pytest.raises(ngspice.SimulationError):
+        converter.run_segments([(deck, tmp_path / "a", "transient")])
 
 
 def test_block_deck_runs_again_at_trtol_one():
