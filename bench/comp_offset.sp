@@ -30,6 +30,15 @@ vss   vssa  0  0
 vclk   clkin  0  pwl(0 0 {tfirst} 0 {tfirst+0.2n} {vdd})
 xbclk  clk    clkin  vdda  vssa  sg13g2_buf_4
 
+* ---------------------------------------------------------------- breakpoints
+* A corner every 0.2 ns while the latch flips keeps the step short there; a
+* long step onto the flip sends the kit's PSP, which has no voltage limit,
+* to NaN and the run stops with too small a timestep.
+vdecide decide 0 pwl(0 0 1n 0 1.2n 1 1.4n 0 1.6n 1 1.8n 0 2n 1 2.2n 0 2.4n 1
++ 2.6n 0 2.8n 1 3n 0 3.2n 1 3.4n 0 3.6n 1 3.8n 0 4n 1 4.2n 0 4.4n 1 4.6n 0
++ 4.8n 1 5n 0 5.2n 1 5.4n 0 5.6n 1 5.8n 0 6n 1 6.2n 0 6.4n 1 6.6n 0 6.8n 1
++ 7n 0 7.2n 1 7.4n 0 7.6n 1 7.8n 0 8n 1 8.2n 0 8.4n 1 8.6n 0 8.8n 1 9n 0)
+
 * ---------------------------------------------------------------- input
 * Each trial starts settled from the operating point. Through 10 kohm the
 * 28.2 um MIM (about 12 ns) holds the kick of the firing for the few ns of
@@ -72,7 +81,7 @@ xln   loadn  outn  vdda  vssa  sg13g2_buf_1
 .csparam nearspan   = {near}
 * trtol 3: at 7, 3 of 80 samples stopped with too small a timestep at the
 * clock buffer (doc/failures.rst 2.10). chgtol at ten times the default
-* halves the time points; a threshold moves by one search step at most.
+* needs the breakpoints above; a threshold moves by one search step at most.
 .option method=gear reltol=1e-4 trtol=3 chgtol=1e-13
 .save v(outp) v(outn) v(xdut.done)
 

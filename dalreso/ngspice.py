@@ -100,6 +100,8 @@ def run(deck_text, folder, name, cpu_limit_s=CPU_LIMIT_S):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     cpu = usage.ru_utime + usage.ru_stime
+    # each run's own CPU time beside its log, for the CPU table of the README
+    (folder / (name + ".cpu")).write_text("%.1f\n" % cpu)
     text = log.read_text(errors="replace")
     if (-process.returncode == signal.SIGXCPU
             or -process.returncode == signal.SIGKILL and cpu >= cpu_limit_s):

@@ -113,6 +113,78 @@ named.
    signoff/pending. Fix: adc_speed runs its four slow segments at trtol 1
    from the start, and its fast segment at xtrtol 3 with the rerun kept.
 
+1.10 Cause of the stops at vrp and vrn
+   With chgtol=1e-13, adc_dc's second segment at tt stopped at 0.862 us
+   with a timestep too small at node vrn. Every such stop fell 2.4 to 3 ns
+   after a falling clock edge on which the comparator fires. A probe that
+   printed node voltages at each Newton iteration showed the cause: a step
+   of about 0.35 ns landed on the flip of the comparator's latch, the latch
+   and pair nodes went to -84 and -215 V and then every node to NaN. The
+   kit's PSP has no voltage limiting, and each shorter retry starts from the
+   NaN, so the step shrinks to its minimum. vrp and vrn are only the first
+   nodes of the list that hold NaN (ngdebug). More iterations a step
+   (itl4 5, 6 and 10) stopped at the same instant. Fix: every converter
+   deck and the steps deck place a breakpoint every 0.2 ns from 1 to 5 ns
+   after each firing edge, on a source of their own (about 6 % more
+   iterations). The deck that stopped then ran through, and so did every
+   segment at the three corners at the settings of 1.11. A converter deck
+   that stops is no longer run again at trtol 1, and adc_speed's slow
+   segments run at the settings of the fast one. The slow segment that
+   stopped at 4.15 us in the CI run of 2026-12-23 did not stop when its
+   deck was run by hand at xtrtol 3 (four slow decks, 820 to 879 s each).
+
+1.11 Transient settings of the converter decks
+   One segment of four conversions from the idle state at tt took 86,200
+   Newton iterations at reltol 1e-4 and xtrtol 3. With the breakpoints of
+   1.10, chgtol=1e-13 took 52,800, and xtrtol 7 with a 2 ns maximum step
+   37,400, with the same codes. reltol 3e-4 (36,800) and 1e-3 (33,500)
+   both read 567 for the tt code 568, so reltol stays 1e-4. Fix: the
+   readout decks run at reltol 1e-4, xtrtol 7, chgtol 1e-13 and a 2 ns
+   maximum step, 0.43 of the former iterations. The steps deck runs at
+   reltol 3e-4, trtol 7 and chgtol 3e-14 with a 0.5 ns maximum step: 30,200
+   iterations against 57,000 from the same start, levels within 5.9 uV and
+   bit steps within 3.8 uV. chgtol 1e-13 there moved the steps by up to
+   5.2 uV and a 2 ns maximum step the levels by up to 15.8 uV. Probe runs
+   on the former steps deck gave the same picture: chgtol 1e-13 with
+   reltol 3e-4 and trtol 7 cut the iterations from 44,500 to 17,400 and
+   moved a level by 9 uV, while xtrtol 7 with reltol 3e-4 and chgtol 1e-13
+   on the former readout decks, without the breakpoints, read wrong codes
+   (127 for 193) and stopped segment 2.
+
+1.12 Power-up in every segment
+   Every segment and the steps runs started from empty capacitors with
+   400 ns of supply ramp and a discarded conversion, and adc_sine ran eight
+   segments of four codes. Fix: the converter decks start from the idle
+   state of their corner (bench/idle, written by make idle from a run of
+   two conversions of a zero input after power-up, RST_N then low for
+   100 ns), with the supplies at their levels and RST_N released at 25 ns,
+   so the discarded conversion starts at 31.25 ns. A deck refuses an idle
+   state that names a node the netlist lacks or that was written for other
+   subcircuits than spice/ holds. adc_dc keeps one segment a corner from
+   power-up. From the idle state, adc_dc's second segment gave the codes of
+   the start from power-up (568 697 825 at tt) at every corner. adc_dc now
+   runs two segments of four codes, adc_sine seven of five or four,
+   adc_speed a fast segment and two slow ones of two. At slow_cold the
+   fourth adc_dc code moved from 568 to 567: the new segment-1 deck gives
+   567 at the former settings too and the former segment-2 deck 568 at the
+   new settings, so the code follows the conversion before it (now the
+   446 code, before a discarded zero input), not the settings. adc_sine's
+   SNDR moved from 60.54 to 61.46 dB at tt with the same input samples (the
+   tone is advanced by the time that the idle start saves); the conversions
+   before each code differ, and which codes moved was not isolated.
+
+1.13 Job counts on a small machine
+   The Makefile ran the configurations with fixed job counts (3, 2 and 1)
+   and each converter bench started all its ngspice at once, up to seven,
+   about 24 processes on any machine, twelve times the cores of a 2-core
+   one. Fix: every count follows nproc, and the converter and model benches
+   take their runs from one slot a core shared by every bench of the
+   checkout (dalreso/ngspice.py). A run is stopped by its own CPU time
+   rather than a wall-clock limit. signoff sets OMP_NUM_THREADS=1 for the
+   tools that it starts, so nproc reads 1 inside a command bench, which
+   therefore counts the cores of its affinity mask. Under taskset -c 0,1
+   five comparator decks ran at most two at a time.
+
 2. Comparator
 -------------
 
@@ -226,6 +298,36 @@ named.
    decks do (1.9); all 120 samples then ran, offset sigma 1.383 mV at tt,
    1.379 mV at slow_cold and 1.392 mV at fast_hot (signoff sim).
 
+2.11 CPU time of the offset samples
+   The 120 comparator samples took 11 to 28 s each in the CI run of
+   2026-12-23. Each ran 31 trials of a binary search, every one an
+   operating point found by gmin stepping and a transient stopped at the
+   decision. A search inside one transient was tried first: a SystemVerilog
+   search module in d_cosim set each trial through XSPICE bridges, one
+   comparator clock a trial. It found the same thresholds within one
+   15.6 uV step but cost 1,450 to 1,500 Newton iterations a decision
+   against about 1,030 for a separate trial (46,500 against 31,900 for 31
+   decisions at tt, seed 1), because each clock also simulates the reset,
+   the falling edge and the settling of the 12 ns input network (10 kohm
+   and 28.2 um of MIM), which needs a clock of about 166 ns. At reltol 3e-4
+   one of 14 samples stopped with too small a timestep, and at trtol 7 or
+   a 50 ns maximum step seed 1 did. Fix: the trials stay separate and fewer
+   run. Each search tries a narrow span first (4 mV, then 62.5 uV about
+   each neighbour) and falls back to the former spans when its threshold
+   lands near an edge; every span ends on the same 15.625 uV step. Nodesets
+   of the reset state remove the gmin stepping, and a trial with no
+   decision fails the run. Trials fell from 31 to 21.7 on average and the
+   iterations by 45 %, with the offsets and shifts of 14 samples at the
+   three corners unchanged (1,752 s of CPU for the 120 samples, signoff
+   sim). chgtol=1e-13 then halved the CPU of a sample again, but in the
+   fresh-clone CI run of 7fa6daa fast_hot sample 6 stopped with too small a
+   timestep at the clock buffer 5.1 ns into a trial, the NaN of 1.10. Fix:
+   chgtol=1e-13 with a breakpoint every 0.2 ns from 1 to 9 ns, over the
+   flip. That sample then ran through, and the 120 samples gave sigma
+   1.382, 1.379 and 1.394 mV and a worst shift of 0.141 mV in 1,118 s of
+   CPU (signoff sim of comp_offset at the three corners); of four tt
+   samples compared by hand, two shifts moved by one search step.
+
 3. Bootstrap switch
 -------------------
 
@@ -277,6 +379,13 @@ named.
    boot_settle and boot_leak converged only through ngspice's transient
    fallback at tt and slow_cold. Fix: both ramp their supplies from zero
    and start with uic.
+
+3.8 Step of boot_leak
+   boot_leak limited its step to 100 ps, about 44 s of CPU, though its held
+   currents are flat. Fix: a 1 ns maximum step. The nine leakage currents
+   are unchanged to the printed digit at tt, slow_cold and fast_hot, the
+   off capacitance moves by 0.03 %, and a run takes 7 to 11 s (the blocks
+   row at fast_hot still reads 0.0758 nA).
 
 4. Bit slice and array
 ----------------------
@@ -551,3 +660,47 @@ named.
    at trtol 1 of dalreso/converter.py applies to block runs as to segments
    (tests/test_rerun.py). That run's deck, run by hand at trtol 1 and at
    trtol 3, completed with droop shares of 1.8195e-4 and 1.8206e-4.
+
+6.10 The reservoir fault on the whole model bench
+   The quartered reservoir was caught on dnl_fast, which reran the model
+   bench at three corners and three seeds one after another (38 minutes of
+   wall in the CI run of dbb220e). A short model run on the capacitance
+   runs alone, every other term off, read DNL 0.759 LSB at code 511 on the
+   design at tt (signoff sim of the first model_array). Cause: the array is
+   sized for each bit's step after its switch shortfall (6.7), so on the
+   capacitances alone bits 5 to 1 have 0.5 to 1.5 % more gain than bit 8.
+   Fix: the row dnl_array's bench, model_array, takes the shortfall that
+   the array was sized for (the generated line of spice/cap_array.spice) as
+   its switch terms, with leakage and comparator terms off, and the fault
+   fails dnl_array. The design reads 0.162 LSB and the quartered reservoir
+   4.707 LSB with 40 missing codes, in 16 s and 22 s of CPU. The nominal
+   steps run's terms in their place gave 0.275 LSB.
+
+6.11 Steps with mismatch off, and one seed in two draws
+   The steps runs gave each bit's switch charge at each mismatch seed. The
+   array run and the assembled decks draw capacitor mismatch in a different
+   order from the same seed, so under capacitor mismatch alone at tt seed 1
+   bit 7's plate moved by -0.60 fF in the assembled deck while its DAC
+   capacitor moved by +0.22 fF in the array run, and each sample's inject
+   terms took up the steps deck's own draw. Fix: the steps, boot_leak,
+   slice_slow and comp_noise run from the corner's nominal sections, and
+   the inject terms are taken against nominal capacitance runs; only the
+   capacitance runs and the comparator's offset take the seed. At tt seed 1
+   dnl_fast went from 0.455 to 0.279 LSB, dnl_slow from 0.439 to 0.247 and
+   INL from 0.496 to 0.417 (model bench run by hand with one steps deck).
+   Switch mismatch (6.6) no longer reaches the model's steps. leak_input
+   went from 4.56e-13 to -3.7e-20 S: the seeded value fitted mismatch
+   between the nine switch instances of boot_leak, not a dependence on the
+   input.
+
+6.12 One steps deck from the idle state
+   The two steps decks, each from power-up with a warm-up conversion, cost
+   about 700 s of the model bench's 820 s a seed at tt. Fix: one deck from
+   the idle state of the corner runs a warm-up conversion, then pattern a,
+   then its mirror b, at the settings of 1.11 (about 190 to 210 s). Against
+   the two decks at tt with mismatch off, every bit's step is larger by the
+   same share, about 1.5e-4 (71 uV for bit 8, 0.1 uV for bit 0), and the
+   shifts move by at most 6 uV. The same start at the former settings gave
+   67 uV for bit 8, so the start, not the settings, makes the change, as
+   the later conversion of 6.2's note did.
+

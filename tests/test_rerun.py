@@ -38,12 +38,17 @@ def test_converter_segment_stop_fails(monkeypatch, tmp_path):
 
 
 def test_block_deck_runs_again_at_trtol_one():
-    for name in ("slice_slow", "comp_offset"):
-        deck = model.block_deck(name, "header.spice", "cells.spice")
-        strict = converter.strict_deck(deck)
-        assert strict is not None
-        assert "trtol=7" not in strict and "trtol=3" not in strict
-        assert "trtol=1" in strict
+    deck = model.block_deck("slice_slow", "header.spice", "cells.spice")
+    strict = converter.strict_deck(deck)
+    assert strict is not None
+    assert "trtol=7" not in strict and "trtol=3" not in strict
+    assert "trtol=1" in strict
+
+
+def test_block_deck_with_firing_breakpoints_is_not_run_again():
+    deck = model.block_deck("comp_offset", "header.spice", "cells.spice")
+    assert "vdecide " in deck
+    assert converter.strict_deck(deck) is None
 
 
 def fake_run(failures):
