@@ -277,6 +277,13 @@ The full scale is +/-G (512 C_u / C_T)(VRP - VRN), so it follows the
 corner's measured C_T. The tone of the model reads about -0.2 dBFS in codes
 at -0.5 dBFS of that full scale, and neither tone reaches code 0 or 1023.
 The analog power includes the charge drawn from VRP, VRN and VCM. The
+closed-form code of the code-error row is that of equation 4.5 in *The
+Low-Power Interface Circuits for Energy-Constrained Sensing Applications*
+(doctoral dissertation, University of Washington, 2019), section 4.2.2,
+taken with each bit's beta_k and with S_k the sum of C_i/C_T over bit k and
+the bits decided before it, where C_k, C_R,k and C_T are those of the
+corner's AC runs (section 6) and the eight inputs sit at that form's code
+centres from -0.85 to +0.85 of full scale. The
 model's spectrum at its lowest SNDR (slow_cold, seed 1) and its DNL and INL
 at its largest DNL (slow_cold, seed 1), both from the CI run, are shown in
 these plots, which ``make plots`` draws from the runs' own records.

@@ -199,3 +199,10 @@ another run is named.
        start with uic; the comparator benches state their initial nodes;
        dalreso/ngspice.py fails any converter run with a transient operating
        point in its log.
+   * - 21
+     - S_k read as bit k and the lower bits puts tt codes up to 5 LSB off
+       the closed form.
+     - minor
+     - Datasheet section 4 names equation 4.5, with S_k over bit k and the
+       earlier bits.
+     - adc_dc (row code_error)
